@@ -6,10 +6,13 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typ
 SIGNOFF_CONFIG := signoff/humtri.toml
+RAMP_START_NS := 150
 
-.PHONY: all netlists clean
+.PHONY: all netlists generated test convert clean
 
-all: netlists
+all: netlists cosim generated
+
+include mk/logic.mk
 
 # NETLISTS
 # xschem needs its own folder under HOME, and a private undo store when several run at once.
@@ -20,6 +23,26 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
+
+# GENERATED FILES
+# Each generated file must equal what its committed generator writes now.
+generated:
+	@rm -rf build/generated && mkdir -p build/generated
+	@cp -r cells spice benches build/generated/
+	tclsh scripts/gen_ladder.tcl
+	tclsh scripts/gen_adc.tcl
+	tclsh scripts/gen_convert_stimulus.tcl $(RAMP_START_NS)
+	@for file in cells/humtri_ladder.sch cells/humtri_ladder.sym spice/humtri_adc.spice benches/convert_stimulus.inc; do \
+	  cmp -s $$file build/generated/$$file || { echo "$$file differs from its generator's output"; exit 1; }; done
+
+# TESTS
+test: cosim
+	tclsh tests/run.tcl
+
+# MAIN JOB
+# Calibrates the macro and converts the ramp and steps at the typical corner.
+convert: all
+	signoff sim $(SIGNOFF_CONFIG) convert --corner typ
 
 clean:
 	rm -rf build

@@ -1,0 +1,206 @@
+// Start-up offset calibration of the Humtri comparators and release of their outputs.
+`timescale 1ps/1ps
+
+module humtri_cal (
+  input  logic        clk_cal,
+  input  logic        rst_n,
+  input  logic        clk,
+  input  logic [14:0] dout,
+  output logic        cal,
+  output logic [74:0] trim,
+  output logic        cal_done,
+  output logic        cal_fault,
+  output logic [14:0] therm,
+  output logic [3:0]  code
+);
+
+  localparam int unsigned SETTLE   = 3;   // DAC, comparator pipeline, synchroniser
+  localparam int unsigned VOTES    = 8;
+  localparam int unsigned TRIPS    = 4;   // round trips before clk counts as present
+  localparam int unsigned TIMEOUT  = 8;   // clk_cal cycles an echo may take
+  localparam logic [4:0]  MIDSCALE = 5'd16;
+
+  // RESET SYNCHRONISERS
+  logic [1:0] reset_cal_pipe, reset_clk_pipe;
+  logic       reset_cal_n, reset_clk_n;
+
+  always_ff @(posedge clk_cal or negedge rst_n)
+    if (!rst_n) reset_cal_pipe <= '0;
+    else        reset_cal_pipe <= {reset_cal_pipe[0], 1'b1};
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_clk_pipe <= '0;
+    else        reset_clk_pipe <= {reset_clk_pipe[0], 1'b1};
+
+  assign reset_cal_n = reset_cal_pipe[1];
+  assign reset_clk_n = reset_clk_pipe[1];
+
+  // CLOCK PRESENCE HANDSHAKE
+  // A flop toggled by clk and sampled by clk_cal aliases, so clk is detected by a
+  // request that clk has to echo back through its own synchroniser. The request
+  // leaves reset at 1 against an echo of 0, so the first round trip is a real one.
+  logic       request;
+  logic [1:0] echo_pipe;                  // clk domain
+  logic [1:0] return_pipe;                // clk_cal domain
+  logic [2:0] trip_count;
+  logic [3:0] wait_count;
+  logic       clk_present;
+  logic       clk_lost;
+  logic       trip_done;
+
+  always_ff @(posedge clk or negedge reset_clk_n)
+    if (!reset_clk_n) echo_pipe <= '0;
+    else              echo_pipe <= {echo_pipe[0], request};
+
+  always_ff @(posedge clk_cal or negedge reset_cal_n)
+    if (!reset_cal_n) return_pipe <= '0;
+    else              return_pipe <= {return_pipe[0], echo_pipe[1]};
+
+  assign trip_done = (return_pipe[1] == request);
+  assign clk_lost  = !trip_done && (wait_count == TIMEOUT - 1);
+
+  always_ff @(posedge clk_cal or negedge reset_cal_n)
+    if (!reset_cal_n) begin
+      request     <= 1'b1;
+      trip_count  <= '0;
+      wait_count  <= '0;
+      clk_present <= 1'b0;
+    end else if (trip_done) begin
+      request    <= !request;
+      wait_count <= '0;
+      if (trip_count < TRIPS) trip_count <= trip_count + 1'b1;
+      if (trip_count >= TRIPS - 1) clk_present <= 1'b1;
+    end else if (clk_lost) begin
+      trip_count  <= '0;
+      clk_present <= 1'b0;
+    end else begin
+      wait_count <= wait_count + 1'b1;
+    end
+
+  // DOUT SYNCHRONISER
+  logic [14:0] dout_meta, dout_sync;
+
+  always_ff @(posedge clk_cal or negedge reset_cal_n)
+    if (!reset_cal_n) begin
+      dout_meta <= '0;
+      dout_sync <= '0;
+    end else begin
+      dout_meta <= dout;
+      dout_sync <= dout_meta;
+    end
+
+  // SEARCH ENGINE
+  typedef enum logic [1:0] {WAIT_CLK, SEARCH, FLUSH, DONE} state_t;
+
+  state_t      state;
+  logic [2:0]  bit_index;                 // trim bit under test, 4 down to 0
+  logic [3:0]  step;                      // 0..2 settle, 3..10 vote
+  logic [3:0]  votes [15];
+  logic [4:0]  trim_code [15];
+  logic        lost_in_search;
+  logic        code_at_end;
+
+  always_comb begin
+    code_at_end = 1'b0;
+    for (int k = 0; k < 15; k++)
+      if (trim_code[k] == 5'd0 || trim_code[k] == 5'd31) code_at_end = 1'b1;
+  end
+
+  // A loss of clk restarts the search from midscale and is remembered, so
+  // cal_fault reports it even when the repeated search ends in range.
+  always_ff @(posedge clk_cal or negedge reset_cal_n)
+    if (!reset_cal_n) begin
+      state          <= WAIT_CLK;
+      bit_index      <= 3'd4;
+      step           <= '0;
+      lost_in_search <= 1'b0;
+      cal            <= 1'b1;
+      cal_done       <= 1'b0;
+      cal_fault      <= 1'b0;
+      for (int k = 0; k < 15; k++) begin
+        votes[k]     <= '0;
+        trim_code[k] <= MIDSCALE;
+      end
+    end else begin
+      case (state)
+        WAIT_CLK:
+          if (clk_present) begin
+            state     <= SEARCH;
+            bit_index <= 3'd4;
+            step      <= '0;
+          end
+
+        SEARCH:
+          if (clk_lost) begin
+            state          <= WAIT_CLK;
+            lost_in_search <= 1'b1;
+            for (int k = 0; k < 15; k++) begin
+              votes[k]     <= '0;
+              trim_code[k] <= MIDSCALE;
+            end
+          end else if (step < SETTLE) begin
+            step <= step + 1'b1;
+          end else if (step < SETTLE + VOTES - 1) begin
+            step <= step + 1'b1;
+            for (int k = 0; k < 15; k++)
+              votes[k] <= votes[k] + dout_sync[k];
+          end else begin
+            step <= '0;
+            for (int k = 0; k < 15; k++) begin
+              votes[k] <= '0;
+              if (votes[k] + dout_sync[k] > VOTES / 2)
+                trim_code[k][bit_index] <= 1'b0;
+              if (bit_index != 3'd0)
+                trim_code[k][bit_index - 1'b1] <= 1'b1;
+            end
+            if (bit_index == 3'd0) begin
+              state <= FLUSH;
+              cal   <= 1'b0;
+            end else begin
+              bit_index <= bit_index - 1'b1;
+            end
+          end
+
+        // cal_done waits one cycle after cal so the mux and the comparator
+        // pipeline have dropped every calibration decision.
+        FLUSH: begin
+          state     <= DONE;
+          cal_done  <= 1'b1;
+          cal_fault <= code_at_end || lost_in_search;
+        end
+
+        default: ;
+      endcase
+    end
+
+  always_comb
+    for (int k = 0; k < 15; k++)
+      trim[5*k +: 5] = trim_code[k];
+
+  // OUTPUT RELEASE
+  logic [1:0] done_pipe;
+
+  always_ff @(posedge clk or negedge reset_clk_n)
+    if (!reset_clk_n) done_pipe <= '0;
+    else              done_pipe <= {done_pipe[0], cal_done};
+
+  // dout changes shortly after the rising edge of clk, so it is captured on
+  // the falling edge, half a cycle away from that window.
+  always_ff @(negedge clk or negedge reset_clk_n)
+    if (!reset_clk_n)      therm <= '0;
+    else if (done_pipe[1]) therm <= dout;
+    else                   therm <= '0;
+
+  // ENCODER
+  logic [3:0] ones;
+
+  always_comb begin
+    ones = '0;
+    for (int k = 0; k < 15; k++) ones = ones + therm[k];
+  end
+
+  always_ff @(posedge clk or negedge reset_clk_n)
+    if (!reset_clk_n) code <= '0;
+    else              code <= ones;
+
+endmodule
