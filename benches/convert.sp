@@ -39,8 +39,8 @@ xadc vin vrefp vrefn ibias clk cal
 + trim45 trim46 trim47 trim48 trim49 trim50 trim51 trim52 trim53 trim54 trim55 trim56 trim57 trim58 trim59
 + trim60 trim61 trim62 trim63 trim64 trim65 trim66 trim67 trim68 trim69 trim70 trim71 trim72 trim73 trim74
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
-+ vdd 0 humtri_adc
-xlogic clk clk_cal rst_n
++ clkout vdd 0 humtri_adc
+xlogic clkout clk_cal rst_n
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14
 + trim15 trim16 trim17 trim18 trim19 trim20 trim21 trim22 trim23 trim24 trim25 trim26 trim27 trim28 trim29
@@ -84,7 +84,6 @@ cw12 dout12 0 10f
 cw13 dout13 0 10f
 cw14 dout14 0 10f
 
-.tran 20p {stimulus_stop}
 .save v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_fault) i(vsup) v(vdd)
 + v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8)
 + v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
@@ -111,8 +110,11 @@ cw14 dout14 0 10f
 
 .control
 set num_threads=1
-run
+* The stop time is the stimulus file's stimulus_stop.
+tran 20p 349.5n
 linearize v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done)
 wrdata convert.dat v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done)
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

@@ -29,7 +29,7 @@ Serious findings
      - cal falls on the edge where cal_done rises, so the first words after release still carry calibration decisions.
      - serious
      - cal drops one clk_cal cycle before cal_done; cal_done crosses into clk through two flops; benches score from a stated time after cal_done.
-     - The logic tests check the gap and that therm is zero until release. The convert bench scores from 10 ns after cal_done, and its first scored samples are checked at typ.
+     - The logic tests check the gap and that therm is zero until release. The convert bench scores from 5 ns after cal_done, and its first scored samples are checked at typ.
    * - R4
      - Convert at 450 ns with a 100 MHz calibration clock and a macro-level model bench put CI near 390 CPU minutes.
      - serious

@@ -22,4 +22,4 @@ logic-smoke: $(COSIM_VVP)
 	sed -e 's|\$$ROOT/benches/common/||' -e 's|\$$ROOT|$(CURDIR)|g' benches/blocks/cosim_smoke.sp >$(LOGIC_TRY)/smoke/cosim_smoke.sp
 	sed 's|\$$ROOT|$(CURDIR)|g' benches/common/humtri_cal_cosim.inc >$(LOGIC_TRY)/smoke/humtri_cal_cosim.inc
 	cd $(LOGIC_TRY)/smoke && ngspice -b cosim_smoke.sp >cosim_smoke.log 2>&1; status=$$?; \
-	  grep -E '^(code_|cal_|calibration|trim_)|rror' cosim_smoke.log; exit $$status
+	  grep -E '^(code_k|cal_time|cal_lead|cal_fault  |adc_code)|rror' cosim_smoke.log; exit $$status

@@ -178,6 +178,8 @@ module humtri_cal (
       trim[5*k +: 5] = trim_code[k];
 
   // OUTPUT RELEASE
+  // A sample taken by the comparators at falling edge n of clk is in dout after
+  // rising edge n+1, in therm at falling edge n+1 and in code at rising edge n+2.
   logic [1:0] done_pipe;
 
   always_ff @(posedge clk or negedge reset_clk_n)

@@ -1,10 +1,20 @@
-// Single-vector wrapper of humtri_cal for ngspice d_cosim.
+// Wrapper of humtri_cal with flat vectors for ngspice d_cosim.
 `timescale 1ps/1ps
 
+// Icarus under d_cosim hangs on a port wider than 32 bits, so the 97-bit
+// output vector leaves in slices. The slices are declared from the top down,
+// and the node list of the d_cosim instance reads dq[96] down to dq[0].
 module humtri_cal_cosim (
   input  logic [17:0] din,                // {dout[14:0], rst_n, clk_cal, clk}
-  output logic [96:0] dq                  // {code[3:0], therm[14:0], cal_fault, cal_done, trim[74:0], cal}
+  output logic        dq_96,
+  output logic [31:0] dq_95_64,
+  output logic [31:0] dq_63_32,
+  output logic [31:0] dq_31_0
 );
+
+  logic [96:0] dq;                        // {code[3:0], therm[14:0], cal_fault, cal_done, trim[74:0], cal}
+
+  assign {dq_96, dq_95_64, dq_63_32, dq_31_0} = dq;
 
   humtri_cal engine (
     .clk       (din[0]),

@@ -14,7 +14,7 @@ set overdrive 0.0094
 # Sample n is taken at the falling clk edge near n + 1 ns; its level holds from n + 0.5 to n + 1.5 ns.
 set fractions {}
 set deltas {}
-set ramp_ns 72
+set ramp_ns 71
 set low [expr {(0.74 - 0.75) / 0.3}]
 set high [expr {(1.06 - 0.75) / 0.3}]
 
@@ -40,7 +40,7 @@ for {set k 1} {$k <= 15} {incr k} {
 }
 lappend points_frac $time $previous [expr {$time + $edge}] $low
 lappend points_delta $time $previous_delta [expr {$time + $edge}] 0
-set stop [expr {$time + 4.0}]
+set stop [expr {$time + 3.0}]
 
 proc pwl {name points} {
     set text "$name $name 0 pwl("

@@ -1,6 +1,6 @@
 humtri latch chain bench
 .param vdd=1.2
-.param vid=3m
+.param vid=1m
 .param cpa=20f
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -52,12 +52,11 @@ xsr rg_p rg_n dout doutb vdd 0 humtri_srlatch
 xload y dout vdd 0 sg13g2_inv_1
 cwire dout 0 10f
 
-.tran 1p 12.3n
 .save v(dout) v(vdd) i(vsup)
 
 .control
 set num_threads=1
-run
+tran 1p 12.3n
 meas tran vsupply find v(vdd) at=1n
 meas tran v1a find v(dout) at=2.57n
 meas tran v1b find v(dout) at=3.26n
@@ -80,19 +79,34 @@ meas tran v9b find v(dout) at=11.26n
 meas tran v10a find v(dout) at=11.57n
 meas tran v10b find v(dout) at=12.26n
 let errors = 0
+let wrong = 0
 let errors = errors + (abs(v1a / vsupply - 0) gt 0.5) + (abs(v1b / vsupply - 0) gt 0.5)
+let wrong = wrong + (abs(v1b / vsupply - 0) gt 0.5)
 let errors = errors + (abs(v2a / vsupply - 1) gt 0.5) + (abs(v2b / vsupply - 1) gt 0.5)
+let wrong = wrong + (abs(v2b / vsupply - 1) gt 0.5)
 let errors = errors + (abs(v3a / vsupply - 0) gt 0.5) + (abs(v3b / vsupply - 0) gt 0.5)
+let wrong = wrong + (abs(v3b / vsupply - 0) gt 0.5)
 let errors = errors + (abs(v4a / vsupply - 1) gt 0.5) + (abs(v4b / vsupply - 1) gt 0.5)
+let wrong = wrong + (abs(v4b / vsupply - 1) gt 0.5)
 let errors = errors + (abs(v5a / vsupply - 0) gt 0.5) + (abs(v5b / vsupply - 0) gt 0.5)
+let wrong = wrong + (abs(v5b / vsupply - 0) gt 0.5)
 let errors = errors + (abs(v6a / vsupply - 1) gt 0.5) + (abs(v6b / vsupply - 1) gt 0.5)
+let wrong = wrong + (abs(v6b / vsupply - 1) gt 0.5)
 let errors = errors + (abs(v7a / vsupply - 0) gt 0.5) + (abs(v7b / vsupply - 0) gt 0.5)
+let wrong = wrong + (abs(v7b / vsupply - 0) gt 0.5)
 let errors = errors + (abs(v8a / vsupply - 1) gt 0.5) + (abs(v8b / vsupply - 1) gt 0.5)
+let wrong = wrong + (abs(v8b / vsupply - 1) gt 0.5)
 let errors = errors + (abs(v9a / vsupply - 0) gt 0.5) + (abs(v9b / vsupply - 0) gt 0.5)
+let wrong = wrong + (abs(v9b / vsupply - 0) gt 0.5)
 let errors = errors + (abs(v10a / vsupply - 1) gt 0.5) + (abs(v10b / vsupply - 1) gt 0.5)
+let wrong = wrong + (abs(v10b / vsupply - 1) gt 0.5)
+* A decision that is right at the hold check but not at the valid check is late, not wrong.
 echo "chain_errors = $&errors"
+echo "chain_wrong = $&wrong"
 meas tran isup avg i(vsup) from=2.2n to=12.2n
 let current = -isup * 1e6
 echo "chain_current_ua = $&current"
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

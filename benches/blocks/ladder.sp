@@ -8,10 +8,9 @@ xdut vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 
 * the ladder has no supply of its own; vdd only sets the corner
 vsup vddnode 0 {vdd}
 rsup vddnode 0 1meg
-.op
 .control
 set num_threads=1
-run
+op
 let lsb = (v(vrefp) - v(vrefn)) / 16
 let ideal_lsb = (v(srcp) - v(srcn)) / 16
 let ladder_ua = -i(vrp) * 1e6
@@ -21,5 +20,7 @@ let tap15_err_mv = (v(tap15) - (v(srcn) + 15 * ideal_lsb)) * 1000
 let unit_ohm = lsb / (ladder_ua * 1e-6)
 print ladder_ua unit_ohm tap1_err_mv tap8_err_mv tap15_err_mv
 print v(tap1) v(tap8) v(tap15)
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

@@ -38,12 +38,11 @@ xsr rg_p rg_n dout doutb vdd 0 humtri_srlatch
 xload y dout vdd 0 sg13g2_inv_1
 cwire dout 0 10f
 
-.tran 1p 5.2n
 .save v(clk) v(rg_p) v(rg_n) v(dout) v(vdd) i(vsup)
 
 .control
 set num_threads=1
-run
+tran 1p 5.2n
 meas tran vsupply find v(vdd) at=1n
 let half = vsupply / 2
 let high = vsupply * 0.9
@@ -63,5 +62,7 @@ echo "regen_time_ps = $&regen"
 echo "dout_valid_ps = $&valid"
 echo "dout_hold_ps = $&hold"
 meas tran isup avg i(vsup) from=2.2n to=4.2n
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

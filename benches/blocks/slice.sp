@@ -31,15 +31,16 @@ rvin stim vin 50
 xs vin tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
 xld ld dout vbench 0 sg13g2_inv_1
 cwd dout 0 10f
-.tran 20p 24n
 .control
 set num_threads=1
-run
+tran 20p 24n
 meas tran trip_time when v(dout)=0.6 rise=1
 meas tran slice_current avg i(vsup) from=4n to=24n
 meas tran supply_voltage avg v(vdd) from=4n to=24n
 let trip_mv = (trip_time - 2n) / 20n * 10 - 5
 let slice_power_uw = -slice_current * supply_voltage * 1e6
 print trip_mv slice_power_uw
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

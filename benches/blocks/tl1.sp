@@ -32,12 +32,11 @@ xdut pa_p pa_n l1_p l1_n clk clkb vbn vdd 0 humtri_tl1
 xtl2 l1_p l1_n l2_p l2_n clk clkb vbn vdd 0 humtri_tl2
 xrg l2_p l2_n rg_p rg_n clk clkb vdd 0 humtri_regen
 
-.tran 1p 4.3n
 .save v(l1_p) v(l1_n) v(vdd) i(vsup)
 
 .control
 set num_threads=1
-run
+tran 1p 4.3n
 meas tran cm_p find v(l1_p) at=2.7n
 meas tran cm_n find v(l1_n) at=2.7n
 let d1 = v(l1_p) - v(l1_n)
@@ -50,5 +49,7 @@ let swing = min(sw2, -sw3)
 echo "tl1_vocm = $&vocm"
 echo "tl1_cm_drop = $&drop"
 echo "tl1_swing = $&swing"
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

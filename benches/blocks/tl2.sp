@@ -31,12 +31,11 @@ rn l1s_n l1_n 5k
 xdut l1_p l1_n l2_p l2_n clk clkb vbn vdd 0 humtri_tl2
 xrg l2_p l2_n rg_p rg_n clk clkb vdd 0 humtri_regen
 
-.tran 1p 4.3n
 .save v(l2_p) v(l2_n) v(vdd) i(vsup)
 
 .control
 set num_threads=1
-run
+tran 1p 4.3n
 meas tran cm_p find v(l2_p) at=1.19n
 meas tran cm_n find v(l2_n) at=1.19n
 meas tran vsupply find v(vdd) at=1.19n
@@ -49,5 +48,7 @@ let swing = min(sw2, -sw3)
 echo "tl2_vocm = $&vocm"
 echo "tl2_cm_drop = $&drop"
 echo "tl2_swing = $&swing"
+* batch mode would run the analysis again after this block
+quit
 .endc
 .end

@@ -1,6 +1,3 @@
-* Bridges vdd/2 at the inputs. clk, clk_cal and dout share one adc_bridge, so their
-* relative timing is kept. Every bridge and the cosimulation get their own delays
-* because XSPICE defaults to 1 ns. $ROOT stands for the checkout.
 .subckt humtri_cal_logic
 + clk clk_cal rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 + dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 cal trim0
@@ -17,6 +14,9 @@
 + params: vdd=1.2
 
 * INPUT BRIDGES
+* clk, clk_cal and dout pass one bridge with equal delays to keep their relative
+* timing. Every bridge and the cosimulation set their delays because XSPICE
+* defaults to 1 ns.
 alogic_in [
 + clk clk_cal rst_n dout0 dout1 dout2 dout3 dout4 dout5 dout6
 + dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14
@@ -27,8 +27,9 @@ alogic_in [
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5p fall_delay=5p
 
 * COSIMULATION
-* Vectors map most significant bit first. din = {dout[14:0], rst_n, clk_cal, clk},
-* dq = {code[3:0], therm[14:0], cal_fault, cal_done, trim[74:0], cal}.
+* Nodes map most significant bit first: din = {dout[14:0], rst_n, clk_cal, clk}
+* and dq = {code[3:0], therm[14:0], cal_fault, cal_done, trim[74:0], cal}.
+* ngspice lowers the case of sim_args, so the checkout's path must be lower case.
 alogic [
 + d_dout14 d_dout13 d_dout12 d_dout11 d_dout10 d_dout9 d_dout8 d_dout7 d_dout6 d_dout5
 + d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_rst_n d_clk_cal d_clk

@@ -20,8 +20,10 @@ for bench in "$root"/tests/logic/tb_*.sv; do
   fi
 
   # A bench that crashes or stops before its END line counts as a failure.
-  if ! vvp -n "$work/$name.vvp" >>"$log" 2>&1; then
-    echo "FAIL $name run, exit status $?"
+  vvp -n "$work/$name.vvp" >>"$log" 2>&1
+  status=$?
+  if [ "$status" -ne 0 ]; then
+    echo "FAIL $name run, exit status $status"
     failed=$((failed + 1))
   fi
   grep -E '^(PASS|FAIL) ' "$log"

@@ -1,0 +1,54 @@
+Design failures
+===============
+
+Each failure met while the first cut was built, with its cause and the fix. Figures are from block benches on the schematic unless said otherwise.
+
+Trim DAC steps unequal at the MSB
+---------------------------------
+
+With one small steering switch per bit, code 15 to 16 moved the threshold by 0.36 mV against 2.2 mV per code on average. The sink currents rise 15 to 30% from 0.3 to 0.8 V of drain voltage, and the MSB switch, carrying 16 times the current, pulled its sink's drain lower than the others. Each switch is now scaled with its bit weight, so every sink sits at the same drain voltage (within 0.1 mV).
+
+Preamplifier gain and bandwidth across corners
+----------------------------------------------
+
+The triode PMOS loads with their gates at vss vary about two times in resistance from slow to fast, so the gain runs from 1.6 (fast) to 3.8 (slow) and the bandwidth from 1.8 GHz (slow) to 4.2 GHz (fast), against 3 to 5 and at least 2.5 GHz. No load width meets both. This is not fixed in the first cut. The candidates are a load gate bias from a replica that holds the drop near 0.15 V, or less capacitance at the outputs (TL1's input and the DAC's sinks).
+
+Trim step drift with a plain mirror
+-----------------------------------
+
+The step is 1.19 mV at slow and 1.82 mV at fast, and the slow-corner range is +-18.6 mV, as the design review predicted for a unit mirrored from ibias alone. It waits for the gm-tracking trim unit.
+
+TL1 did not regenerate at the fast corner
+-----------------------------------------
+
+The cross-coupled pair was 1 um and the triode load 0.13 um long with only 0.15 V of drop, so the loop gain was below one and a latched difference decayed. The load is now 1.6/0.5 um (0.22 to 0.29 V of drop at every corner) and the cross pair 5 um.
+
+TL1 kept its last decision
+--------------------------
+
+Tracking took about 230 ps per time constant, which left about 80 mV of the previous result at the sampling edge and flipped every other decision at typ. A PMOS reset switch (0.5/0.13 um, gated by clkb) now shorts the outputs while TL1 tracks.
+
+Kickback from TL2 into TL1
+--------------------------
+
+TL2's input pair coupled its previous state into TL1 through the gate-drain capacitance just as TL1 began to latch, which locked the chain to one sign. TL2 now has a 1.5 um pair with same-side neutralising devices.
+
+Regenerative latch slowed by body effect
+----------------------------------------
+
+With the PMOS input and cross pairs in wells tied to vdd, their threshold rose enough at the slow corner to cost about 100 ps. Each PMOS well is now tied to its own source.
+
+Clock phases of one polarity
+----------------------------
+
+Both paths out of the clock receiver had the same number of inversions, so the cross-coupled keepers fought and the tree drew 3.6 mA. One more inversion in the true path fixed it.
+
+Logic clocked ahead of the slices
+---------------------------------
+
+The clock tree delays the slices' clock by 270 ps (fast) to 551 ps (slow) after the clk pin. A logic clocked from the pin therefore registers dout on its falling edge only 15 ps after dout changes at the fast corner, and one cycle later at typ and slow, so the latency moves between corners. The macro now has an output clkout, a buffered copy of slice 8's leaf, and the logic is clocked from it. This adds a port to the macro.
+
+Late decisions at the slow corner
+---------------------------------
+
+dout is valid 471 ps after the slices' rising edge at the slow corner, against the 350 ps of the conventions. The regenerative latch's PMOS pair gets only about 0.15 V of overdrive from TL2's low level, and the NAND latch adds about 300 ps behind that slow edge. Decisions are still right, and the logic's capture at the falling edge of clkout, about 570 ps after the leaf's rising edge, still sees them. This is not fixed in the first cut, and it needs a faster latch or output stage rather than more sizing.

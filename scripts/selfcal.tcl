@@ -1,0 +1,278 @@
+#!/usr/bin/env tclsh
+# Selfcal bench: one slice at tap 8 with one mismatch draw, searched before and after the logic trims it.
+#
+# usage: selfcal.tcl                  run under signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set)
+#        selfcal.tcl --score LOG      print the figures from an ngspice log of the bench
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set span_mv 30.0
+set iterations 10
+set clk_cal_period 2.02n
+set cal_stop 170n
+
+proc fail {message} {
+    puts stderr "selfcal: $message"
+    exit 2
+}
+
+# DECK
+proc search_block {name} {
+    # Bisection of vx over +-span for the input where dout turns to 1. State lives in shell
+    # variables, since each tran opens a new plot and vectors made with let stay behind in the old one.
+    global span_mv iterations
+    set lo [expr {-$span_mv / 1000}]
+    set hi [expr {$span_mv / 1000}]
+    return "
+alter vx dc = $hi
+tran 20p 4.6n
+meas tran decision avg v(dout) from=4.0n to=4.5n
+set ${name}_top = \"\$&decision\"
+alter vx dc = $lo
+tran 20p 4.6n
+meas tran decision avg v(dout) from=4.0n to=4.5n
+set ${name}_bottom = \"\$&decision\"
+set low = $lo
+set high = $hi
+repeat $iterations
+  let middle = (\$low + \$high) / 2
+  set middle = \"\$&middle\"
+  alter vx dc = \$middle
+  tran 20p 4.6n
+  meas tran decision avg v(dout) from=4.0n to=4.5n
+  if decision > \$half_vdd
+    set high = \"\$middle\"
+  else
+    set low = \"\$middle\"
+  end
+end
+let threshold = 1000 * (\$low + \$high) / 2
+echo search $name top \$${name}_top bottom \$${name}_bottom threshold_mv \$&threshold
+destroy all
+"
+}
+
+proc force_code {code} {
+    set text ""
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        set level [expr {($code >> $bit) & 1 ? "\$vdd_level" : "0"}]
+        append text "alter vf$bit dc = $level\n"
+    }
+    return $text
+}
+
+# Both decks hold the same devices in the same order, so one seed gives them one draw. The
+# logic lives only in the calibration deck, because a d_cosim instance runs a single transient.
+proc deck {header netlist with_logic} {
+    global root clk_cal_period
+    set text "humtri selfcal bench\n"
+    append text ".include \"$header\"\n.include \"$netlist\"\n"
+    append text ".include \"$root/spice/humtri_slice.spice\"\n"
+    if {$with_logic} {
+        set cosim [open $root/benches/common/humtri_cal_cosim.inc]
+        append text [string map [list {$ROOT/build/cosim/humtri_cal_cosim.vvp} ./humtri_cal_cosim.vvp] [read $cosim]]
+        close $cosim
+    }
+    append text "
+* SUPPLIES, REFERENCES AND BIAS
+vsup vdd 0 {vdd}
+vbench vbench 0 {vdd}
+vrp refp 0 {vrefp}
+rrp refp vrefp 10
+vrn refn 0 {vrefn}
+rrn refn vrefn 10
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 humtri_ladder
+iib vbench ibias 20u
+rib vbench ibias 1meg
+cib vbench ibias 1p
+xbias ibias vbn vbt vdd 0 humtri_bias
+
+* CLOCKS
+vclk clksrc 0 pulse(0 {vdd} 0.48n 40p 40p 0.46n 1n)
+rclk clksrc clk 50
+vclkb clkbsrc 0 pulse({vdd} 0 0.48n 40p 40p 0.46n 1n)
+rclkb clkbsrc clkb 50
+cclk clk 0 20f
+cclkb clkb 0 20f
+
+* INPUT
+* vx is the input less the tap, held for each search step.
+vx x 0 0
+bstim stim 0 v = v(tap8) + v(x)
+rvin stim vin 50
+
+* CONTROL
+* mode 0 forces cal low and the trim code from vf4..vf0; mode 1 hands both to the logic.
+vmode mode 0 0
+vf4 f4 0 {vdd}
+vf3 f3 0 0
+vf2 f2 0 0
+vf1 f1 0 0
+vf0 f0 0 0
+bcal cal 0 v = v(mode) > 0.5 ? v(lcal) : 0
+btrim4 trim4 0 v = v(mode) > 0.5 ? v(ltrim39) : v(f4)
+btrim3 trim3 0 v = v(mode) > 0.5 ? v(ltrim38) : v(f3)
+btrim2 trim2 0 v = v(mode) > 0.5 ? v(ltrim37) : v(f2)
+btrim1 trim1 0 v = v(mode) > 0.5 ? v(ltrim36) : v(f1)
+btrim0 trim0 0 v = v(mode) > 0.5 ? v(ltrim35) : v(f0)
+
+* SLICE
+xs vin tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
+xld ld dout vbench 0 sg13g2_inv_1
+cwd dout 0 10f
+"
+    if {$with_logic} {
+        append text "
+* LOGIC
+* Every comparator input of the logic sees this one slice, so all fifteen searches follow it.
+vcal clk_cal 0 pulse(0 {vdd} 0.37n 40p 40p {$clk_cal_period/2 - 40p} $clk_cal_period)
+vrst rst_n 0 pwl(0 0 5n 0 5.04n {vdd})
+xlogic clk clk_cal rst_n[string repeat " dout" 15] lcal"
+        for {set bit 0} {$bit < 75} {incr bit} { append text " ltrim$bit" }
+        append text " cal_done cal_fault"
+        for {set bit 0} {$bit < 15} {incr bit} { append text " therm$bit" }
+        append text " code0 code1 code2 code3 humtri_cal_logic params: vdd={vdd}\n"
+    } else {
+        append text "rlcal lcal 0 1meg\n"
+        foreach bit {39 38 37 36 35} { append text "rltrim$bit ltrim$bit 0 1meg\n" }
+    }
+    append text ".save v(dout) v(cal_done) v(cal_fault) v(ltrim39) v(ltrim38) v(ltrim37) v(ltrim36) v(ltrim35) v(xs.pa_p) v(xs.pa_n) v(vdd)\n"
+    return $text
+}
+
+proc start_block {signature} {
+    return "
+.control
+set num_threads=1
+op
+let vdd_level = v(vdd)
+set vdd_level = \"\$&vdd_level\"
+let half_vdd = v(vdd) / 2
+set half_vdd = \"\$&half_vdd\"
+let signature = 1e6 * (v(xs.pa_p) - v(xs.pa_n))
+echo draw $signature \$&signature
+destroy all
+"
+}
+
+proc calibration_deck {header netlist} {
+    global cal_stop
+    set at [expr {[string trimright $cal_stop n] - 1}]n
+    set text [deck $header $netlist 1][start_block signature_start_uv]
+    append text "
+alter vmode dc = 1
+tran 20p $cal_stop
+meas tran done_level find v(cal_done) at=$at
+meas tran fault_level find v(cal_fault) at=$at
+let trimmed = 0
+"
+    foreach {bit weight} {39 16 38 8 37 4 36 2 35 1} {
+        append text "meas tran bit$bit find v(ltrim$bit) at=$at\n"
+        append text "if bit$bit > \$half_vdd\n  let trimmed = trimmed + $weight\nend\n"
+    }
+    append text "echo calibration done \$&done_level fault \$&fault_level code \$&trimmed
+* batch mode would run the analysis again after this block
+quit
+.endc
+.end
+"
+    return $text
+}
+
+proc search_deck {header netlist code} {
+    set text [deck $header $netlist 0][start_block signature_end_uv]
+    append text [force_code $code][search_block trimmed]
+    append text [force_code 16][search_block code16]
+    append text [force_code 15][search_block code15]
+    append text "* batch mode would run the analysis again after this block\nquit\n.endc\n.end\n"
+    return $text
+}
+
+# SCORE
+# Reads the echo lines of the deck and returns the figures, or fails on anything missing or odd.
+proc score {log_text} {
+    global span_mv
+    foreach name {code16 code15 trimmed} {
+        if {![regexp -line "^search $name top (\\S+) bottom (\\S+) threshold_mv (\\S+)\$" $log_text -> top bottom threshold]} {
+            fail "no search result for $name"
+        }
+        foreach value [list $top $bottom $threshold] {
+            if {![string is double -strict $value]} { fail "search $name: '$value' is not a number" }
+        }
+        if {$top < 0.5 || $bottom > 0.5} { fail "search $name: the threshold lies outside +-$span_mv mV" }
+        set thresholds($name) $threshold
+    }
+    if {![regexp -line {^calibration done (\S+) fault (\S+) code (\S+)$} $log_text -> done fault code]} {
+        fail "no calibration result"
+    }
+    foreach value [list $done $fault $code] {
+        if {![string is double -strict $value]} { fail "calibration: '$value' is not a number" }
+    }
+    if {$done < 0.5} { fail "cal_done never rose" }
+    if {![regexp -line {^draw signature_start_uv (\S+)$} $log_text -> start] ||
+        ![regexp -line {^draw signature_end_uv (\S+)$} $log_text -> end]} {
+        fail "no draw signature"
+    }
+    if {![string is double -strict $start] || ![string is double -strict $end]} { fail "draw signature is not a number" }
+    # The searches and the calibration share one draw only if the preamplifier's offset is unchanged.
+    if {abs($start - $end) > 1.0} { fail "the draw changed during the run: $start uV then $end uV" }
+
+    set code [expr {int(round($code))}]
+    set step [expr {$thresholds(code15) - $thresholds(code16)}]
+    if {$step <= 0} { fail "a higher code did not lower the threshold (step $step mV)" }
+    set before [expr {$thresholds(code16) + $step / 2}]
+    return [list \
+        offset_before_trim_mv [format %.4f [expr {abs($before)}]] \
+        residual_offset_mv [format %.4f [expr {abs($thresholds(trimmed))}]] \
+        trim_end_margin [expr {min($code, 31 - $code)}] \
+        trim_code $code \
+        trim_step_mv [format %.4f $step] \
+        threshold_code16_mv [format %.4f $thresholds(code16)] \
+        threshold_trimmed_mv [format %.4f $thresholds(trimmed)] \
+        cal_fault [expr {$fault > 0.5}] \
+        draw_signature_uv [format %.3f $start]]
+}
+
+proc simulate {name text} {
+    set path [file join $::env(SIGNOFF_DIR) $name.sp]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    set log [file join $::env(SIGNOFF_DIR) $name.log]
+    # ngspice lowers the case of sim_args, so the logic is linked into the run folder under a plain name.
+    set logic [file join $::env(SIGNOFF_DIR) humtri_cal_cosim.vvp]
+    if {![file exists $logic]} { file link -symbolic $logic [file join $::root build cosim humtri_cal_cosim.vvp] }
+    set here [pwd]
+    cd $::env(SIGNOFF_DIR)
+    set status [catch {exec ngspice -b $path >$log 2>@1}]
+    cd $here
+    if {$status} { fail "ngspice stopped with an error; see $log" }
+    set channel [open $log]
+    set output [read $channel]
+    close $channel
+    foreach pattern {{(?i)^\s*error} {Timestep too small} {simulation\(s\) aborted}} {
+        if {[regexp -line $pattern $output line]} { fail "ngspice: $line; see $log" }
+    }
+    return $output
+}
+
+proc main {} {
+    global argv
+    if {[lindex $argv 0] eq "--score"} {
+        if {[catch {open [lindex $argv 1]} channel]} { fail "cannot read [lindex $argv 1]" }
+        set text [read $channel]
+        close $channel
+    } else {
+        foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            if {![info exists ::env($name)]} { fail "$name is not set" }
+        }
+        set first [simulate calibration [calibration_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]]
+        if {![regexp -line {^calibration done \S+ fault \S+ code (\S+)$} $first -> code] || ![string is double -strict $code]} {
+            fail "no calibration result"
+        }
+        set code [expr {int(round($code))}]
+        set text $first[simulate search [search_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $code]]
+    }
+    foreach {name value} [score $text] { puts "$name = $value" }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} { main }
