@@ -46,6 +46,8 @@ test: cosim
 # Calibrates the macro and converts the ramp and steps at the typical corner.
 convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner typ
+	gnuplot -e "samples='build/signoff/humtri.sim.convert/spec/convert/typ/convert_samples.txt'; \
+	  output='doc/convert_typ.png'; title_text='convert bench, typ, schematic with estimated wire loads'" scripts/plot_convert.gp
 
 clean:
 	rm -rf build

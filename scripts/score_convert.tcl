@@ -176,6 +176,15 @@ proc score {data log {latency_ns 2.0} {settle_ns 10.0}} {
     }
     set ramp_min [tcl::mathfunc::min {*}$ramp_counts]
 
+    # The scored samples go beside the data, for the datasheet's plot.
+    set channel [open [file rootname $data]_samples.txt w]
+    puts $channel "# time_ns vin_v code ideal_code"
+    foreach sample $samples {
+        lassign $sample time vin code
+        puts $channel [format "%.4f %.6f %d %d" [expr {$time * 1e9}] $vin $code [ideal_code $taps $vin]]
+    }
+    close $channel
+
     puts "scored_samples = [llength $samples]"
     puts "ramp_min_samples_per_code = $ramp_min"
     puts "recovery_samples = $recovery_samples"

@@ -2,6 +2,7 @@
 # Reads the macro netlist and holds each slice to the bit order of the ports table.
 package require tcltest
 namespace import ::tcltest::*
+configure -tmpdir [exec mktemp -d]
 
 set here [file dirname [file normalize [info script]]]
 

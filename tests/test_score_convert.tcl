@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require tcltest
 namespace import ::tcltest::*
+configure -tmpdir [exec mktemp -d]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts score_convert.tcl]
@@ -66,6 +67,7 @@ proc run_score {offsets args} {
     set path [makeFile {} synthetic.dat]
     write_run $path $offsets {*}$args
     set result [exec tclsh [file join $::here .. scripts score_convert.tcl] $path $::taps_log 2.0 10.0]
+    file delete [file rootname $path]_samples.txt
     set figures {}
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $result] { dict set figures $name $value }
     return $figures

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 package require tcltest
 namespace import ::tcltest::*
+configure -tmpdir [exec mktemp -d]
 
 set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts selfcal.tcl]
@@ -50,7 +51,7 @@ test range-1 {a threshold outside the search span fails} -body {
 
 test draw-1 {a changed draw fails} -body {
     exec tclsh $script --score [makeFile [string map {"signature_end_uv 14340.9" "signature_end_uv 14002.7"} [case]] draw.log]
-} -returnCodes error -match glob -result {*draw changed*}
+} -returnCodes error -match glob -result {*different draws*}
 
 test missing-1 {a log without the calibration fails} -body {
     exec tclsh $script --score [makeFile [regsub -line {^calibration.*$} [case] ""] nocal.log]

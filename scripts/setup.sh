@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Installs what the project uses beyond the machine's EDA tools, and checks that those are there.
+set -euo pipefail
+
+if [ "$(id -u)" = 0 ]; then
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils >/dev/null
+else
+  sudo apt-get update -qq
+  sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils >/dev/null
+fi
+
+for tool in tclsh make gnuplot xschem ngspice iverilog vvp signoff stdbuf python3; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 PDK is not under PDK_ROOT"; exit 1; }
+mkdir -p "${HOME:?}/.xschem"
