@@ -89,7 +89,6 @@ cw14 dout14 0 10f
 + v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)
 
 * TAPS, POWER AND CALIBRATION TIME
-* Power is taken over the ramp, where the macro converts a moving input at 1 GS/s.
 .meas tran tap1_v avg v(xadc.tap1) from={ramp_from} to={stimulus_stop}
 .meas tran tap2_v avg v(xadc.tap2) from={ramp_from} to={stimulus_stop}
 .meas tran tap3_v avg v(xadc.tap3) from={ramp_from} to={stimulus_stop}
@@ -105,13 +104,18 @@ cw14 dout14 0 10f
 .meas tran tap13_v avg v(xadc.tap13) from={ramp_from} to={stimulus_stop}
 .meas tran tap14_v avg v(xadc.tap14) from={ramp_from} to={stimulus_stop}
 .meas tran tap15_v avg v(xadc.tap15) from={ramp_from} to={stimulus_stop}
-.meas tran power_mw avg par('-i(vsup) * v(vdd) * 1000') from={ramp_from} to={ramp_to}
 .meas tran cal_done_s when v(cal_done)={vdd/2} rise=1
 
 .control
 set num_threads=1
 * The stop time is the stimulus file's stimulus_stop.
 tran 20p 349.5n
+
+* Power is taken over the ramp (ramp_from to ramp_to), where the macro converts a moving input at 1 GS/s.
+meas tran supply_current avg i(vsup) from=155.5n to=226.5n
+meas tran supply_voltage avg v(vdd) from=155.5n to=226.5n
+let power_mw = -supply_current * supply_voltage * 1000
+print power_mw
 linearize v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done)
 wrdata convert.dat v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done)
 * batch mode would run the analysis again after this block

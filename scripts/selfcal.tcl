@@ -68,6 +68,8 @@ proc deck {header netlist with_logic} {
     set text "humtri selfcal bench\n"
     append text ".include \"$header\"\n.include \"$netlist\"\n"
     append text ".include \"$root/spice/humtri_slice.spice\"\n"
+    # The threshold searches resolve 0.1 mV, so this bench keeps a tighter tolerance than the macro decks.
+    append text ".options reltol=1e-4\n"
     if {$with_logic} {
         set cosim [open $root/benches/common/humtri_cal_cosim.inc]
         append text [string map [list {$ROOT/build/cosim/humtri_cal_cosim.vvp} ./humtri_cal_cosim.vvp] [read $cosim]]

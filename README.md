@@ -1,0 +1,79 @@
+# Humtri
+
+Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C) for one I or Q path of an automotive UWB ranging receiver. Fifteen comparators compare the input (0.75 to 1.05 V, 18.75 mV a code) with the taps of an rppd ladder. Each comparator is a four-stage chain (a low-gain preamplifier with triode loads, two track-and-latch stages and a precharged regenerative latch) with a 5-bit current trim DAC on the preamplifier outputs. At start-up a SystemVerilog engine trims all fifteen in parallel by a successive-approximation search with a majority of 8 decisions a bit, then releases the thermometer outputs.
+
+```
+ vrefp ─┬─ R ─ tap15 ─ R ─ ... ─ tap1 ─ R ─┬─ vrefn            16 equal rppd units
+        │                                   │
+ vin ───┼──► mux_k ─► preamp ─► TL1 ─► TL2 ─► regen ─► SR ─► dout_k ──► humtri_cal ─► therm, code
+        │    (cal)     ▲ trim DAC_k (5 b)                                │
+ clk ─► clock tree ─► clk, clkb to 15 slices, clkout to the logic       │
+ ibias ─► bias (tails, trim unit)            trim_k, cal ◄─────────────┘ (clk_cal)
+```
+
+## Results
+
+The first cut is all transistors on the schematic with estimated wire loads. Nothing is drawn yet, so every figure below comes from the schematic, and rows that the specification sets on the extracted slice are judged on the schematic until the slice is drawn.
+
+RESULTS_TABLE
+
+Figures in this table were made by `signoff run signoff/humtri.toml` (the run named in each row) on the schematic, unless said otherwise. The open items, with their reasons, are in `signoff/pending`, which CI prints.
+
+## Running it
+
+Two commands do all the set-up on a fresh machine of this project's kind (with xschem, ngspice, Icarus Verilog, `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT`):
+
+```
+bash scripts/setup.sh && make convert    # calibrate and convert a ramp at typ, then plot doc/convert_typ.png
+bash scripts/setup.sh && make test       # the project's own tests
+```
+
+`make convert` builds the netlists and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`.
+
+Block benches run one corner at a time, for example `make bench-preamp CORNER=slow`. The benches are listed in `signoff/humtri.toml`.
+
+## Sign-off
+
+The project needs the `signoff` command (installed on the machine, not part of this repository). It judges every row of the locked limits in `signoff/humtri.limits.toml` at the corners given there. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this first cut.
+
+## Layout of the repository
+
+| folder | contents |
+| --- | --- |
+| cells | xschem schematics and symbols of the leaf cells; cells/desc holds the size lists that some are typed out from |
+| spice | the slice and the macro, SPICE above the leaf cells (the macro is typed out by scripts/gen_adc.tcl) |
+| rtl | the calibration engine humtri_cal and its d_cosim wrapper |
+| benches | the convert deck, its stimulus, the logic hookup and the block benches |
+| scripts | generators, the selfcal bench, the scoring of the convert bench, setup and plot |
+| signoff | the configuration, the locked limits and the pending list |
+| tests | the project's own tests (Tcl and Icarus) and their cases |
+| doc | design review table, design failures |
+
+## Ports of the macro
+
+| port | dir | note |
+| --- | --- | --- |
+| vdd, vss | supply | 1.08 to 1.32 V, the only supply of the macro |
+| vin | in | 0.75 to 1.05 V |
+| vrefp, vrefn | in | 1.05 V and 0.75 V |
+| ibias | in | 20 uA into the macro |
+| clk | in | 1 GHz, 0 to vdd |
+| cal | in | from the logic, ties both comparator inputs to their tap |
+| trim[74:0] | in | from the logic, comparator k takes trim[5k-1:5k-5], MSB first |
+| dout[14:0] | out | held decisions, comparator k drives dout[k-1] |
+| clkout | out | buffered copy of a slice's clock, which clocks the logic |
+
+## Ports of the logic
+
+| port | dir | note |
+| --- | --- | --- |
+| clk_cal | in | calibration clock, 100 MHz, asynchronous to clk |
+| rst_n | in | asserted asynchronously, released synchronously in each domain |
+| clk | in | the macro's clkout |
+| dout[14:0] | in | two-flop synchroniser into clk_cal |
+| cal, trim[74:0] | out | to the macro |
+| cal_done, cal_fault | out | cal_fault: a code ended at 0 or 31, or clk was lost during the search |
+| therm[14:0] | out | zero until release, then dout registered on the falling edge of clk |
+| code[3:0] | out | binary code of therm, registered on the rising edge of clk |
+
+The input is sampled by the comparators at falling edge n of clk. dout is valid after rising edge n+1, therm is registered at falling edge n+1 and code at rising edge n+2.
