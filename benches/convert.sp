@@ -109,11 +109,11 @@ cw14 dout14 0 10f
 .control
 set num_threads=1
 * The stop time is the stimulus file's stimulus_stop.
-tran 20p 349.5n
+tran 20p 349.9n
 
 * Power is taken over the ramp (ramp_from to ramp_to), where the macro converts a moving input at 1 GS/s.
-meas tran supply_current avg i(vsup) from=155.5n to=226.5n
-meas tran supply_voltage avg v(vdd) from=155.5n to=226.5n
+meas tran supply_current avg i(vsup) from=155.9n to=226.9n
+meas tran supply_voltage avg v(vdd) from=155.9n to=226.9n
 let power_mw = -supply_current * supply_voltage * 1000
 print power_mw
 linearize v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done)

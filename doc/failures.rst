@@ -52,3 +52,8 @@ Late decisions at the slow corner
 ---------------------------------
 
 dout is valid 471 ps after the slices' rising edge at the slow corner, against the 350 ps of the conventions. The regenerative latch's PMOS pair gets only about 0.15 V of overdrive from TL2's low level, and the NAND latch adds about 300 ps behind that slow edge. Decisions are still right, and the logic's capture at the falling edge of clkout, about 570 ps after the leaf's rising edge, still sees them. This is not fixed in the first cut, and it needs a faster latch or output stage rather than more sizing.
+
+Trim DAC not monotonic at the MSB under mismatch
+------------------------------------------------
+
+In one of 30 mismatch runs at the slow corner, code 16 put the threshold 0.70 mV above code 15 instead of one step below it. The sink units are 0.5/2 um (1 um^2) and run at under 1 uA, so their current mismatch between the MSB's 16 units and the 15 units of the lower bits reaches a unit step. The selfcal bench first took the step from codes 15 and 16 and stopped on that run. It now takes the mean step over codes 12 to 20, and the MSB's nonlinearity is left to the gm-tracking trim unit, which will need larger units.

@@ -1,5 +1,5 @@
 // Start-up offset calibration of the Humtri comparators and release of their outputs.
-`timescale 1ps/1ps
+`timescale 10ps/10ps
 
 module humtri_cal (
   input  logic        clk_cal,

@@ -1,5 +1,10 @@
 // Wrapper of humtri_cal with flat vectors for ngspice d_cosim.
-`timescale 1ps/1ps
+`timescale 10ps/10ps
+
+// The Icarus shim reports an error whenever ngspice rolls its analog step back by more than one
+// tick behind an event it has already passed on, and the rollbacks seen reach about 4 ps. A 10 ps
+// tick keeps them inside one tick. The logic has no delays of its own, and its inputs change at
+// least 100 ps apart from the clock edges that sample them, so the coarser tick loses nothing.
 
 // Icarus under d_cosim hangs on a port wider than 32 bits, so the 97-bit
 // output vector leaves in slices. The slices are declared from the top down,

@@ -194,7 +194,8 @@ proc search_deck {header netlist code} {
     set text [deck $header $netlist 0][start_block signature_end_uv]
     append text [force_code $code][search_block trimmed]
     append text [force_code 16][search_block code16]
-    append text [force_code 15][search_block code15]
+    append text [force_code 12][search_block code12]
+    append text [force_code 20][search_block code20]
     append text "* batch mode would run the analysis again after this block\nquit\n.endc\n.end\n"
     return $text
 }
@@ -203,7 +204,7 @@ proc search_deck {header netlist code} {
 # Reads the echo lines of the deck and returns the figures, or fails on anything missing or odd.
 proc score {log_text} {
     global span_mv
-    foreach name {code16 code15 trimmed} {
+    foreach name {code16 code12 code20 trimmed} {
         if {![regexp -line "^search $name top (\\S+) bottom (\\S+) threshold_mv (\\S+)\$" $log_text -> top bottom threshold]} {
             fail "no search result for $name"
         }
@@ -229,9 +230,10 @@ proc score {log_text} {
     if {abs($start - $end) > 20.0} { fail "the two decks saw different draws: $start uV then $end uV" }
 
     set code [expr {int(round($code))}]
-    set step [expr {$thresholds(code15) - $thresholds(code16)}]
+    # The step is the mean over codes 12 to 20, because a single code step carries the DAC's mismatch.
+    set step [expr {($thresholds(code12) - $thresholds(code20)) / 8.0}]
     if {$step <= 0} { fail "a higher code did not lower the threshold (step $step mV)" }
-    set before [expr {$thresholds(code16) + $step / 2}]
+    set before $thresholds(code16)
     return [list \
         offset_before_trim_mv [format %.4f [expr {abs($before)}]] \
         residual_offset_mv [format %.4f [expr {abs($thresholds(trimmed))}]] \

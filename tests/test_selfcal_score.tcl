@@ -26,7 +26,7 @@ proc case {} {
 test known-1 {step, offset before trim, residual and margin of a known log} -body {
     set f [figures [case]]
     list [dict get $f trim_step_mv] [dict get $f offset_before_trim_mv] [dict get $f residual_offset_mv] [dict get $f trim_end_margin]
-} -result {2.0500 10.2550 0.5000 9}
+} -result {2.0500 11.2800 0.5000 9}
 
 test sign-1 {a positive residual reads the same as a negative one} -body {
     dict get [figures [string map {"threshold_mv -0.5" "threshold_mv 0.5"} [case]]] residual_offset_mv
@@ -42,7 +42,7 @@ test margin-high-1 {code 29 is 2 codes from its end} -body {
 
 # BAD INPUT
 test swapped-1 {a higher code that raises the threshold fails} -body {
-    exec tclsh $script --score [makeFile [string map {"threshold_mv -11.28" "threshold_mv -9.23" "threshold_mv -9.23" "threshold_mv -11.28"} [case]] swapped.log]
+    exec tclsh $script --score [makeFile [string map {"threshold_mv -3.08" "threshold_mv -19.48" "threshold_mv -19.48" "threshold_mv -3.08"} [case]] swapped.log]
 } -returnCodes error -match glob -result {*did not lower*}
 
 test range-1 {a threshold outside the search span fails} -body {
