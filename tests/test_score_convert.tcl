@@ -5,7 +5,7 @@ configure -tmpdir [exec mktemp -d]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. scripts score_convert.tcl]
-set taps_log [file join $here cases convert_taps.log]
+set taps_log [file join $here cases convert_taps.txt]
 set taps [read_taps $taps_log]
 set lsb 0.01875
 

@@ -5,7 +5,7 @@ configure -tmpdir [exec mktemp -d]
 
 set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts selfcal.tcl]
-set good [file join $here cases selfcal_ok.log]
+set good [file join $here cases selfcal_ok.txt]
 
 proc figures {text} {
     set path [makeFile $text selfcal_case.log]
