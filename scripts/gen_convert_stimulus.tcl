@@ -20,9 +20,10 @@ set ramp_ns 71
 set low [expr {(0.74 - 0.75) / 0.3}]
 set high [expr {(1.06 - 0.75) / 0.3}]
 
-set points_frac [list 0 0.53 [expr {$ramp_start + $shift}] 0.53]
+# The input waits at the ramp's first level, since the calibration ignores it and a jump would
+# look like a full-scale step to the scoring.
+set points_frac [list 0 [expr {(0.742 - 0.75) / 0.3}] [expr {$ramp_start + $shift}] [expr {(0.742 - 0.75) / 0.3}]]
 set points_delta [list 0 0]
-lappend points_frac [expr {$ramp_start + $shift + $edge}] [expr {(0.742 - 0.75) / 0.3}]
 set ramp_end [expr {$ramp_start + $shift + $ramp_ns}]
 lappend points_frac $ramp_end [expr {(1.058 - 0.75) / 0.3}]
 

@@ -36,6 +36,25 @@ Block benches run one corner at a time, for example `make bench-preamp CORNER=sl
 
 The project needs the `signoff` command (installed on the machine, not part of this repository). It judges every row of the locked limits in `signoff/humtri.limits.toml` at the corners given there. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this first cut.
 
+## Benches
+
+| bench | what it runs | CPU time, one corner |
+| --- | --- | --- |
+| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), full-scale steps to every tap +-9.4 mV from both ends, supply current over the ramp; 349.9 ns simulated, scored from 5 ns after cal_done | CONVERT_CPU |
+| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-30 mV to 0.06 mV, calibration by the logic, threshold after trim | SELFCAL_CPU |
+| ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, chain, clktree, slice | block benches, outside CI | 1.2 to 9.5 s each at typ (`make bench-NAME`, run on 2026-12-24) |
+
+The selfcal bench runs two decks with one netlist and one seed. The logic sits in the first, because a d_cosim instance runs one transient only, and the bisections in the second. The preamplifier's output offset at the first point of each deck must agree within 20 uV, which shows that both decks saw the same draw. The convert bench places each overdrive level on the simulated tap of its own run (the stimulus follows the ladder's end voltages), and scores codes against the taps averaged over that run.
+
+The whole CI run took CI_WALL on the 8-core machine of this session.
+
+## Notes on the tools
+
+- A d_cosim instance of Icarus runs one analysis only. A second `tran` in one session, or an `op` before the `tran`, leaves the logic dead, so every deck with the logic runs a single transient and quits.
+- ngspice in batch mode runs the deck's dot analyses again after a `.control` block, so decks that analyse from `.control` end it with `quit`.
+- The Icarus shim reports an error whenever ngspice rolls its analog step back behind an event that it has already passed on. With a 1 ps tick, the slow-corner convert run printed 246 such lines (largest 3.7 ps). The logic is simulated with a 10 ps tick, which holds every rollback seen inside one tick.
+- Icarus under d_cosim hangs on a port wider than 32 bits, so the logic's output vector leaves the wrapper in four slices.
+
 ## Layout of the repository
 
 | folder | contents |
