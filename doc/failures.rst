@@ -57,3 +57,13 @@ Trim DAC not monotonic at the MSB under mismatch
 ------------------------------------------------
 
 In one of 30 mismatch runs at the slow corner, code 16 put the threshold 0.70 mV above code 15 instead of one step below it. The sink units are 0.5/2 um (1 um^2) and run at under 1 uA, so their current mismatch between the MSB's 16 units and the 15 units of the lower bits reaches a unit step. The selfcal bench first took the step from codes 15 and 16 and stopped on that run. It now takes the mean step over codes 12 to 20, and the MSB's nonlinearity is left to the gm-tracking trim unit, which will need larger units.
+
+Decisions held over after a full-scale step down
+------------------------------------------------
+
+In the convert bench at typ and slow, a 9.4 mV overdrive sample that follows a sample at 1.06 V is wrong in about one case in two, and always in the same direction: the comparator whose tap lies 9.4 mV above the input still reads 1, as it did for the full-scale sample before. Samples that follow a step up from 0.74 V are right. The preamplifier (1.8 GHz at slow, against 2.5 GHz) and TL1's reset are the first suspects, since a full-scale step drives both far into one side. This is not fixed in the first cut, and the recovery row stays open with its count of wrong decisions.
+
+Input levels timed to the clock pin
+-----------------------------------
+
+The first convert stimulus changed its level half a period after the clock pin's rising edge. The clock tree delays the slices' clock by 0.27 to 0.55 ns, so at the slow corner the slices sampled the input in the middle of its transition. The levels now change 0.9 ns after the pin's rising edge, which is about half a period ahead of the slices' falling edge at every corner.

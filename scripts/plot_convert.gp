@@ -9,5 +9,5 @@ set ytics 0,1,15
 set xrange [0.73:1.07]
 set grid
 set key top left
-plot samples using 2:4 with steps lw 1 lc rgb "#999999" title "ideal, simulated taps", \
+plot samples using 2:4 smooth unique with steps lw 1 lc rgb "#999999" title "ideal, simulated taps", \
      samples using 2:3 with points pt 7 ps 0.5 lc rgb "#1f5fa8" title "code"

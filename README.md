@@ -15,7 +15,21 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 The first cut is all transistors on the schematic with estimated wire loads. Nothing is drawn yet, so every figure below comes from the schematic, and rows that the specification sets on the extracted slice are judged on the schematic until the slice is drawn.
 
-RESULTS_TABLE
+| row | limit | figure | where | status |
+| --- | --- | --- | --- | --- |
+| ramp_typ: worst code error of the ramp and steps | at most 1 LSB | 0.525 LSB | typ | met |
+| ramp: the same at every corner | at most 1 LSB | 0.546 LSB (typ 0.525, fast 0.524) | slow | met on the schematic; the slice is not extracted yet |
+| recovery: wrong decisions after a full-scale step, 9.4 mV overdrive | 0 | 42 of 60 (typ 35, fast 27) | slow | missed, open |
+| power at 1 GS/s | at most 14 mW | 11.34 mW (fast, not judged: 14.52 mW) | typ | met |
+| residual_offset, 30 mismatch runs of one slice | at most 4.7 mV | 1.20 mV | slow | met on the schematic |
+| trim_in_range, the same runs | at least 1 code | 4 codes | slow | met on the schematic |
+| offset_before_trim, the same runs (reported only) | none | 12.16 mV, mean step 0.94 to 1.38 mV | slow | measured |
+| cal_time, threshold_agreement, dnl, enob | | not measured: the model is not built | | open |
+| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured: the logic bench and flow are not built | | open |
+
+Every figure comes from the schematic with estimated wire loads, from `signoff run signoff/humtri.toml` in the fresh-clone run of .ci/run on 2026-12-24 (40.5 min on 8 cores), which ended SIGNOFF OPEN once the recovery row was listed. The calibration in the convert bench finished 147.9 ns into the run (clk_cal at 495 MHz), and the first scored samples after it decode correctly at typ. Within the ramp at typ, 7 of 71 samples read one code low, each within 0.15 LSB of a tap.
+
+![codes against input at typ](doc/convert_typ.png)
 
 Figures in this table were made by `signoff run signoff/humtri.toml` (the run named in each row) on the schematic, unless said otherwise. The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -40,13 +54,13 @@ The project needs the `signoff` command (installed on the machine, not part of t
 
 | bench | what it runs | CPU time, one corner |
 | --- | --- | --- |
-| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), full-scale steps to every tap +-9.4 mV from both ends, supply current over the ramp; 349.9 ns simulated, scored from 5 ns after cal_done | CONVERT_CPU |
-| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-30 mV to 0.06 mV, calibration by the logic, threshold after trim | SELFCAL_CPU |
+| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), full-scale steps to every tap +-9.4 mV from both ends, supply current over the ramp; 349.9 ns simulated, scored from 5 ns after cal_done | 34 to 40 min (typ 38.6, slow 34, fast 38.5, in the run above, three at once) |
+| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-30 mV to 0.06 mV, calibration by the logic, threshold after trim | about 80 s a run at slow, 30 runs in 8.5 min on 5 cores |
 | ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, chain, clktree, slice | block benches, outside CI | 1.2 to 9.5 s each at typ (`make bench-NAME`, run on 2026-12-24) |
 
 The selfcal bench runs two decks with one netlist and one seed. The logic sits in the first, because a d_cosim instance runs one transient only, and the bisections in the second. The preamplifier's output offset at the first point of each deck must agree within 20 uV, which shows that both decks saw the same draw. The convert bench places each overdrive level on the simulated tap of its own run (the stimulus follows the ladder's end voltages), and scores codes against the taps averaged over that run.
 
-The whole CI run took CI_WALL on the 8-core machine of this session.
+The whole CI run took 2432 s (40.5 min) on the 8-core machine of this session, over the 30 minutes aimed at, because each convert corner takes 34 to 40 CPU minutes against the 20 planned.
 
 ## Notes on the tools
 
