@@ -27,11 +27,11 @@ The first cut is all transistors on the schematic with estimated wire loads. Not
 | cal_time, threshold_agreement, dnl, enob | | not measured: the model is not built | | open |
 | logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured: the logic bench and flow are not built | | open |
 
-Every figure comes from the schematic with estimated wire loads, from `signoff run signoff/humtri.toml` in the fresh-clone run of .ci/run on 2026-12-24 (40.5 min on 8 cores), which ended SIGNOFF OPEN once the recovery row was listed. The calibration in the convert bench finished 147.9 ns into the run (clk_cal at 495 MHz), and the first scored samples after it decode correctly at typ. Within the ramp at typ, 7 of 71 samples read one code low, each within 0.15 LSB of a tap.
+Every figure comes from the schematic with estimated wire loads, from `signoff run signoff/humtri.toml` in the fresh-clone run of .ci/run on 2026-12-24 (40.5 min on 8 cores). That run ended SIGNOFF FAIL on the recovery row alone, which was then added to `signoff/pending`. It was not run again after that change. The calibration in the convert bench finished 147.9 ns into the run (clk_cal at 495 MHz), and the first scored samples after it decode correctly at typ. Within the ramp at typ, 7 of 71 samples read one code low, each within 0.15 LSB of a tap.
 
 ![codes against input at typ](doc/convert_typ.png)
 
-Figures in this table were made by `signoff run signoff/humtri.toml` (the run named in each row) on the schematic, unless said otherwise. The open items, with their reasons, are in `signoff/pending`, which CI prints.
+The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
 ## Running it
 
