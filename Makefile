@@ -6,7 +6,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typ
 SIGNOFF_CONFIG := signoff/humtri.toml
-RAMP_START_NS := 155
+STIMULUS_START_NS := 155
 DESCRIBED := tl1 tl2 regen srlatch clktree
 
 .PHONY: all netlists generated test convert clean
@@ -32,10 +32,10 @@ generated:
 	@cp -r cells spice benches build/generated/
 	tclsh scripts/gen_ladder.tcl
 	tclsh scripts/gen_adc.tcl
-	tclsh scripts/gen_convert_stimulus.tcl $(RAMP_START_NS)
+	tclsh scripts/gen_stimulus.tcl $(STIMULUS_START_NS)
 	python3 scripts/schematics/frontend.py
 	@for cell in $(DESCRIBED); do python3 scripts/schematics/mksch.py cells/desc/humtri_$$cell.txt cells/humtri_$$cell; done
-	@for file in cells/*.sch cells/*.sym spice/humtri_adc.spice benches/convert_stimulus.inc; do \
+	@for file in cells/*.sch cells/*.sym spice/humtri_adc.spice benches/convert_stimulus.inc benches/recovery_stimulus.inc; do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from its generator's output"; exit 1; }; done
 
 # TESTS

@@ -15,13 +15,8 @@ set lsb 0.01875
 proc sequence {} {
     set levels {}
     for {set n 0} {$n < 30} {incr n} { lappend levels 0.9 }
-    for {set n 0} {$n < 70} {incr n} { lappend levels [expr {0.745 + 0.31 * $n / 69.0}] }
-    foreach tap $::taps {
-        foreach {extreme side} {0.74 1 1.06 -1 0.74 -1 1.06 1} {
-            lappend levels $extreme [expr {$tap + $side * 0.0094}]
-        }
-    }
-    lappend levels 0.74 0.74 0.74 0.74
+    for {set n 0} {$n < 310} {incr n} { lappend levels [expr {0.745 + 0.31 * $n / 309.0}] }
+    lappend levels 1.058 1.058 1.058 1.058
     return $levels
 }
 
@@ -37,7 +32,7 @@ proc write_run {path offsets {late 0} {wrong_sample -1}} {
     set index 0
     foreach level $levels {
         set code [adc $level $offsets]
-        if {$index == $wrong_sample} { set code [expr {$code ^ 1}] }
+        if {$index == $wrong_sample} { set code [expr {$code ^ 4}] }
         lappend codes $code
         incr index
     }
@@ -78,8 +73,8 @@ set zero [lrepeat 15 0.0]
 # KNOWN ANSWERS
 test ideal-1 {an ideal converter scores zero} -body {
     set f [run_score $zero]
-    list [dict get $f code_error_lsb] [dict get $f recovery_errors] [dict get $f recovery_samples]
-} -result {0.0000 0 60}
+    list [dict get $f code_error_lsb] [dict get $f ramp_min_samples_per_code]
+} -result {0.0000 18}
 
 test offset-1 {a threshold 0.6 LSB high shows as 0.6 LSB, not 0.3 or 1.2} -body {
     set f [run_score [lreplace $zero 6 6 [expr {0.6 * $lsb}]]]
@@ -93,11 +88,6 @@ test sign-1 {a threshold 0.6 LSB low is caught too} -body {
     expr {$e > 0.5 && $e <= 0.6001}
 } -result 1
 
-test recovery-1 {a 0.6 LSB offset at tap 7 flips tap 7 + 9.4 mV and tap 8 - 9.4 mV, from both sides} -body {
-    set f [run_score [lreplace $zero 6 6 [expr {0.6 * $lsb}]]]
-    dict get $f recovery_errors
-} -result 4
-
 test worst-order-1 {the worst of 0.3 and 0.7 LSB is 0.7, in either order} -body {
     set a [run_score [lreplace [lreplace $zero 2 2 [expr {0.3 * $lsb}]] 11 11 [expr {0.7 * $lsb}]]]
     set b [run_score [lreplace [lreplace $zero 2 2 [expr {0.7 * $lsb}]] 11 11 [expr {0.3 * $lsb}]]]
@@ -106,14 +96,14 @@ test worst-order-1 {the worst of 0.3 and 0.7 LSB is 0.7, in either order} -body 
     list [expr {$ea > 0.45 && $ea <= 0.7001}] [expr {$eb > 0.45 && $eb <= 0.7001}]
 } -result {1 1}
 
-test latency-1 {codes read one cycle late give large errors on the steps} -body {
+test latency-1 {codes read one cycle late give a large error where the ramp starts} -body {
     set f [run_score $zero 1]
-    expr {[dict get $f code_error_lsb] > 5 && [dict get $f recovery_errors] > 50}
+    expr {[dict get $f code_error_lsb] > 5}
 } -result 1
 
-test single-flip-1 {one wrong recovery code counts once} -body {
-    set f [run_score $zero 0 101]
-    dict get $f recovery_errors
+test single-flip-1 {one code four steps off in the ramp shows as more than three LSB} -body {
+    set f [run_score $zero 0 60]
+    expr {[dict get $f code_error_lsb] > 3}
 } -result 1
 
 # BAD INPUT
