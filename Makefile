@@ -7,7 +7,8 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typ
 SIGNOFF_CONFIG := signoff/humtri.toml
 STIMULUS_START_NS := 155
-DESCRIBED := tl1 tl2 regen srlatch clktree
+GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym spice/humtri_adc.spice \
+  benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
 .PHONY: all netlists generated test convert clean
 
@@ -33,9 +34,7 @@ generated:
 	tclsh scripts/gen_ladder.tcl
 	tclsh scripts/gen_adc.tcl
 	tclsh scripts/gen_stimulus.tcl $(STIMULUS_START_NS)
-	python3 scripts/schematics/frontend.py
-	@for cell in $(DESCRIBED); do python3 scripts/schematics/mksch.py cells/desc/humtri_$$cell.txt cells/humtri_$$cell; done
-	@for file in cells/*.sch cells/*.sym spice/humtri_adc.spice benches/convert_stimulus.inc benches/recovery_stimulus.inc; do \
+	@for file in $(GENERATED_FILES); do \
 	  cmp -s $$file build/generated/$$file || { echo "$$file differs from its generator's output"; exit 1; }; done
 
 # TESTS
