@@ -1,111 +1,203 @@
-humtri latch chain bench
-.param vdd=1.2
-.param vid=1m
-.param cpa=20f
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+humtri latch chain bench: one slice at tap 8, 1 mV and 50 mV overdrives of alternating sign
+.param vdd=1.2 vrefp=1.05 vrefn=0.75
+.include spice/humtri_slice.spice
 
-* SUPPLY AND BIAS
-* The 4 pF on vbn stands for the tail gates of the other slices.
+* SUPPLIES, REFERENCES AND BIAS
 vsup vdd 0 {vdd}
-ibias vdd vbn 20u
-xdiode vbn vbn 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=2
-cvbn vbn 0 4p
+vbench vbench 0 {vdd}
+vrp refp 0 {vrefp}
+rrp refp vrefp 10
+vrn refn 0 {vrefn}
+rrn refn vrefn 10
+xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 humtri_ladder
+iib vbench ibias 20u
+rib vbench ibias 1meg
+cib vbench ibias 1p
+xbias ibias vbn vbt vdd 0 humtri_bias
 
 * CLOCKS
-vclk clks 0 pulse(0 {vdd} 0.2n 40p 40p 0.46n 1n)
-vclkb clkbs 0 pulse({vdd} 0 0.2n 40p 40p 0.46n 1n)
-rclk clks clk 100
-rclkb clkbs clkb 100
+* The slice's clk rises at k + 0.5 ns and falls, sampling, at k + 1 ns. clkout is the macro's
+* buffered copy of a slice clock, on whose falling edge the logic registers dout.
+vclk clksrc 0 pulse(0 {vdd} 0.48n 40p 40p 0.46n 1n)
+rclk clksrc clk 50
+vclkb clkbsrc 0 pulse({vdd} 0 0.48n 40p 40p 0.46n 1n)
+rclkb clkbsrc clkb 50
+cclk clk 0 20f
+cclkb clkb 0 20f
+xclkout clk clkout clkout_b vdd 0 humtri_dbuf
+cclkout clkout 0 20f
 
-* PREAMP OUTPUT IMITATION
-* The input flips sign 90 ps after every rising edge, so each falling edge samples the opposite sign.
-vcm cm 0 {vdd-0.15}
-vdif dif 0 pwl(0 {vid}
-+ 0.31n {vid} 1.30n {vid}
-+ 1.31n {-vid} 2.30n {-vid}
-+ 2.31n {vid} 3.30n {vid}
-+ 3.31n {-vid} 4.30n {-vid}
-+ 4.31n {vid} 5.30n {vid}
-+ 5.31n {-vid} 6.30n {-vid}
-+ 6.31n {vid} 7.30n {vid}
-+ 7.31n {-vid} 8.30n {-vid}
-+ 8.31n {vid} 9.30n {vid}
-+ 9.31n {-vid} 10.30n {-vid}
-+ 10.31n {vid} 11.30n {vid}
-+ 11.31n {-vid} 12.30n {-vid}
-+ 12.31n {vid} 13.30n {vid})
-ep pas cm dif 0 0.5
-en nas cm dif 0 -0.5
-rp pas pa_p 2k
-rn nas pa_n 2k
-cp pa_p 0 {cpa}
-cn pa_n 0 {cpa}
+* TRIM CODE 16, CAL LOW
+vcal cal 0 0
+vt4 trim4 0 {vdd}
+vt3 trim3 0 0
+vt2 trim2 0 0
+vt1 trim1 0 0
+vt0 trim0 0 0
 
-* CHAIN
-xtl1 pa_p pa_n l1_p l1_n clk clkb vbn vdd 0 humtri_tl1
-xtl2 l1_p l1_n l2_p l2_n clk clkb vbn vdd 0 humtri_tl2
-xrg l2_p l2_n rg_p rg_n clk clkb vdd 0 humtri_regen
-xsr rg_p rg_n dout doutb vdd 0 humtri_srlatch
+* INPUT
+* Sample k sees tap 8 plus an overdrive that changes sign every cycle, set 0.6 ns before its edge:
+* 10 samples at 1 mV, then 4 at 50 mV, after one at -50 mV. The offset at code 16 is under 0.2 mV.
+bstim stim 0 v = v(tap8) + v(delta)
+rvin stim vin 50
+vdelta delta 0 pwl(
++ 0.000n -0.050000 3.400n -0.050000 3.430n 0.001000 4.400n 0.001000
++ 4.430n -0.001000 5.400n -0.001000 5.430n 0.001000 6.400n 0.001000
++ 6.430n -0.001000 7.400n -0.001000 7.430n 0.001000 8.400n 0.001000
++ 8.430n -0.001000 9.400n -0.001000 9.430n 0.001000 10.400n 0.001000
++ 10.430n -0.001000 11.400n -0.001000 11.430n 0.001000 12.400n 0.001000
++ 12.430n -0.001000 13.400n -0.001000 13.430n 0.050000 14.400n 0.050000
++ 14.430n -0.050000 15.400n -0.050000 15.430n 0.050000 16.400n 0.050000
++ 16.430n -0.050000)
 
-* DOUT LOAD
-* A kit inverter input and an estimate of 10 fF of wire.
-xload y dout vdd 0 sg13g2_inv_1
-cwire dout 0 10f
-
-.save v(dout) v(vdd) i(vsup)
+xs vin tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
+xld ld dout vbench 0 sg13g2_inv_1
+cwd dout 0 10f
 
 .control
 set num_threads=1
-tran 1p 12.3n
-meas tran vsupply find v(vdd) at=1n
-meas tran v1a find v(dout) at=2.57n
-meas tran v1b find v(dout) at=3.26n
-meas tran v2a find v(dout) at=3.57n
-meas tran v2b find v(dout) at=4.26n
-meas tran v3a find v(dout) at=4.57n
-meas tran v3b find v(dout) at=5.26n
-meas tran v4a find v(dout) at=5.57n
-meas tran v4b find v(dout) at=6.26n
-meas tran v5a find v(dout) at=6.57n
-meas tran v5b find v(dout) at=7.26n
-meas tran v6a find v(dout) at=7.57n
-meas tran v6b find v(dout) at=8.26n
-meas tran v7a find v(dout) at=8.57n
-meas tran v7b find v(dout) at=9.26n
-meas tran v8a find v(dout) at=9.57n
-meas tran v8b find v(dout) at=10.26n
-meas tran v9a find v(dout) at=10.57n
-meas tran v9b find v(dout) at=11.26n
-meas tran v10a find v(dout) at=11.57n
-meas tran v10b find v(dout) at=12.26n
-let errors = 0
-let wrong = 0
-let errors = errors + (abs(v1a / vsupply - 0) gt 0.5) + (abs(v1b / vsupply - 0) gt 0.5)
-let wrong = wrong + (abs(v1b / vsupply - 0) gt 0.5)
-let errors = errors + (abs(v2a / vsupply - 1) gt 0.5) + (abs(v2b / vsupply - 1) gt 0.5)
-let wrong = wrong + (abs(v2b / vsupply - 1) gt 0.5)
-let errors = errors + (abs(v3a / vsupply - 0) gt 0.5) + (abs(v3b / vsupply - 0) gt 0.5)
-let wrong = wrong + (abs(v3b / vsupply - 0) gt 0.5)
-let errors = errors + (abs(v4a / vsupply - 1) gt 0.5) + (abs(v4b / vsupply - 1) gt 0.5)
-let wrong = wrong + (abs(v4b / vsupply - 1) gt 0.5)
-let errors = errors + (abs(v5a / vsupply - 0) gt 0.5) + (abs(v5b / vsupply - 0) gt 0.5)
-let wrong = wrong + (abs(v5b / vsupply - 0) gt 0.5)
-let errors = errors + (abs(v6a / vsupply - 1) gt 0.5) + (abs(v6b / vsupply - 1) gt 0.5)
-let wrong = wrong + (abs(v6b / vsupply - 1) gt 0.5)
-let errors = errors + (abs(v7a / vsupply - 0) gt 0.5) + (abs(v7b / vsupply - 0) gt 0.5)
-let wrong = wrong + (abs(v7b / vsupply - 0) gt 0.5)
-let errors = errors + (abs(v8a / vsupply - 1) gt 0.5) + (abs(v8b / vsupply - 1) gt 0.5)
-let wrong = wrong + (abs(v8b / vsupply - 1) gt 0.5)
-let errors = errors + (abs(v9a / vsupply - 0) gt 0.5) + (abs(v9b / vsupply - 0) gt 0.5)
-let wrong = wrong + (abs(v9b / vsupply - 0) gt 0.5)
-let errors = errors + (abs(v10a / vsupply - 1) gt 0.5) + (abs(v10b / vsupply - 1) gt 0.5)
-let wrong = wrong + (abs(v10b / vsupply - 1) gt 0.5)
-* A decision that is right at the hold check but not at the valid check is late, not wrong.
-echo "chain_errors = $&errors"
-echo "chain_wrong = $&wrong"
-meas tran isup avg i(vsup) from=2.2n to=12.2n
-let current = -isup * 1e6
-echo "chain_current_ua = $&current"
+save v(dout) v(clk) v(clkout) v(vdd) i(vsup)
+tran 5p 20n
+meas tran supply find v(vdd) at=2n
+let half = supply / 2
+
+* DECISIONS
+* Sample k is decided after the rising edge at k + 1.5 ns and registered on clkout's falling edge
+* after it. dout must have settled at its new level by then, or the decision counts as late.
+meas tran rise1 when v(clk)=half rise=1 td=4.30n
+meas tran capture1 when v(clkout)=half fall=1 td=4.50n
+meas tran valid1 when v(dout)=half rise=1 td=4.30n
+meas tran level1 find v(dout) at=capture1
+let late1 = abs((level1 gt half) - 1)
+let valid_ps1 = (valid1 - rise1) * 1e12
+let margin_ps1 = (capture1 - valid1) * 1e12
+meas tran rise2 when v(clk)=half rise=1 td=5.30n
+meas tran capture2 when v(clkout)=half fall=1 td=5.50n
+meas tran valid2 when v(dout)=half fall=1 td=5.30n
+meas tran level2 find v(dout) at=capture2
+let late2 = abs((level2 gt half) - 0)
+let valid_ps2 = (valid2 - rise2) * 1e12
+let margin_ps2 = (capture2 - valid2) * 1e12
+meas tran rise3 when v(clk)=half rise=1 td=6.30n
+meas tran capture3 when v(clkout)=half fall=1 td=6.50n
+meas tran valid3 when v(dout)=half rise=1 td=6.30n
+meas tran level3 find v(dout) at=capture3
+let late3 = abs((level3 gt half) - 1)
+let valid_ps3 = (valid3 - rise3) * 1e12
+let margin_ps3 = (capture3 - valid3) * 1e12
+meas tran rise4 when v(clk)=half rise=1 td=7.30n
+meas tran capture4 when v(clkout)=half fall=1 td=7.50n
+meas tran valid4 when v(dout)=half fall=1 td=7.30n
+meas tran level4 find v(dout) at=capture4
+let late4 = abs((level4 gt half) - 0)
+let valid_ps4 = (valid4 - rise4) * 1e12
+let margin_ps4 = (capture4 - valid4) * 1e12
+meas tran rise5 when v(clk)=half rise=1 td=8.30n
+meas tran capture5 when v(clkout)=half fall=1 td=8.50n
+meas tran valid5 when v(dout)=half rise=1 td=8.30n
+meas tran level5 find v(dout) at=capture5
+let late5 = abs((level5 gt half) - 1)
+let valid_ps5 = (valid5 - rise5) * 1e12
+let margin_ps5 = (capture5 - valid5) * 1e12
+meas tran rise6 when v(clk)=half rise=1 td=9.30n
+meas tran capture6 when v(clkout)=half fall=1 td=9.50n
+meas tran valid6 when v(dout)=half fall=1 td=9.30n
+meas tran level6 find v(dout) at=capture6
+let late6 = abs((level6 gt half) - 0)
+let valid_ps6 = (valid6 - rise6) * 1e12
+let margin_ps6 = (capture6 - valid6) * 1e12
+meas tran rise7 when v(clk)=half rise=1 td=10.30n
+meas tran capture7 when v(clkout)=half fall=1 td=10.50n
+meas tran valid7 when v(dout)=half rise=1 td=10.30n
+meas tran level7 find v(dout) at=capture7
+let late7 = abs((level7 gt half) - 1)
+let valid_ps7 = (valid7 - rise7) * 1e12
+let margin_ps7 = (capture7 - valid7) * 1e12
+meas tran rise8 when v(clk)=half rise=1 td=11.30n
+meas tran capture8 when v(clkout)=half fall=1 td=11.50n
+meas tran valid8 when v(dout)=half fall=1 td=11.30n
+meas tran level8 find v(dout) at=capture8
+let late8 = abs((level8 gt half) - 0)
+let valid_ps8 = (valid8 - rise8) * 1e12
+let margin_ps8 = (capture8 - valid8) * 1e12
+meas tran rise9 when v(clk)=half rise=1 td=12.30n
+meas tran capture9 when v(clkout)=half fall=1 td=12.50n
+meas tran valid9 when v(dout)=half rise=1 td=12.30n
+meas tran level9 find v(dout) at=capture9
+let late9 = abs((level9 gt half) - 1)
+let valid_ps9 = (valid9 - rise9) * 1e12
+let margin_ps9 = (capture9 - valid9) * 1e12
+meas tran rise10 when v(clk)=half rise=1 td=13.30n
+meas tran capture10 when v(clkout)=half fall=1 td=13.50n
+meas tran valid10 when v(dout)=half fall=1 td=13.30n
+meas tran level10 find v(dout) at=capture10
+let late10 = abs((level10 gt half) - 0)
+let valid_ps10 = (valid10 - rise10) * 1e12
+let margin_ps10 = (capture10 - valid10) * 1e12
+meas tran rise11 when v(clk)=half rise=1 td=14.30n
+meas tran capture11 when v(clkout)=half fall=1 td=14.50n
+meas tran valid11 when v(dout)=half rise=1 td=14.30n
+meas tran level11 find v(dout) at=capture11
+let late11 = abs((level11 gt half) - 1)
+let valid_ps11 = (valid11 - rise11) * 1e12
+let margin_ps11 = (capture11 - valid11) * 1e12
+meas tran rise12 when v(clk)=half rise=1 td=15.30n
+meas tran capture12 when v(clkout)=half fall=1 td=15.50n
+meas tran valid12 when v(dout)=half fall=1 td=15.30n
+meas tran level12 find v(dout) at=capture12
+let late12 = abs((level12 gt half) - 0)
+let valid_ps12 = (valid12 - rise12) * 1e12
+let margin_ps12 = (capture12 - valid12) * 1e12
+meas tran rise13 when v(clk)=half rise=1 td=16.30n
+meas tran capture13 when v(clkout)=half fall=1 td=16.50n
+meas tran valid13 when v(dout)=half rise=1 td=16.30n
+meas tran level13 find v(dout) at=capture13
+let late13 = abs((level13 gt half) - 1)
+let valid_ps13 = (valid13 - rise13) * 1e12
+let margin_ps13 = (capture13 - valid13) * 1e12
+meas tran rise14 when v(clk)=half rise=1 td=17.30n
+meas tran capture14 when v(clkout)=half fall=1 td=17.50n
+meas tran valid14 when v(dout)=half fall=1 td=17.30n
+meas tran level14 find v(dout) at=capture14
+let late14 = abs((level14 gt half) - 0)
+let valid_ps14 = (valid14 - rise14) * 1e12
+let margin_ps14 = (capture14 - valid14) * 1e12
+
+* FIGURES
+let chain_errors = late1 + late2 + late3 + late4 + late5 + late6 + late7 + late8 + late9 + late10 + late11 + late12 + late13 + late14
+let small_valid = vector(10)
+let small_valid[0] = valid_ps1
+let small_valid[1] = valid_ps2
+let small_valid[2] = valid_ps3
+let small_valid[3] = valid_ps4
+let small_valid[4] = valid_ps5
+let small_valid[5] = valid_ps6
+let small_valid[6] = valid_ps7
+let small_valid[7] = valid_ps8
+let small_valid[8] = valid_ps9
+let small_valid[9] = valid_ps10
+let large_valid = vector(4)
+let large_valid[0] = valid_ps11
+let large_valid[1] = valid_ps12
+let large_valid[2] = valid_ps13
+let large_valid[3] = valid_ps14
+let small_margin = vector(10)
+let small_margin[0] = margin_ps1
+let small_margin[1] = margin_ps2
+let small_margin[2] = margin_ps3
+let small_margin[3] = margin_ps4
+let small_margin[4] = margin_ps5
+let small_margin[5] = margin_ps6
+let small_margin[6] = margin_ps7
+let small_margin[7] = margin_ps8
+let small_margin[8] = margin_ps9
+let small_margin[9] = margin_ps10
+let dout_valid_1mv_ps = maximum(small_valid)
+let dout_valid_large_ps = maximum(large_valid)
+let capture_margin_1mv_ps = minimum(small_margin)
+meas tran isup avg i(vsup) from=3n to=19n
+let slice_current_ua = -isup * 1e6
+print chain_errors dout_valid_1mv_ps dout_valid_large_ps capture_margin_1mv_ps slice_current_ua
 * batch mode would run the analysis again after this block
 quit
 .endc
