@@ -7,10 +7,11 @@ NETLISTS := $(addprefix build/netlists/,$(addsuffix .spice,$(CELLS)))
 CORNER ?= typ
 SIGNOFF_CONFIG := signoff/humtri.toml
 STIMULUS_START_NS := 155
-GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym spice/humtri_adc.spice \
+GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_clktree.sch cells/humtri_clktree.sym \
+  spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean
+.PHONY: all netlists generated test convert clean crossings
 
 all: netlists cosim generated
 
@@ -32,6 +33,7 @@ generated:
 	@rm -rf build/generated && mkdir -p build/generated
 	@cp -r cells spice benches build/generated/
 	tclsh scripts/gen_ladder.tcl
+	tclsh scripts/gen_clktree.tcl
 	tclsh scripts/gen_adc.tcl
 	tclsh scripts/gen_stimulus.tcl $(STIMULUS_START_NS)
 	@for file in $(GENERATED_FILES); do \
@@ -50,6 +52,25 @@ convert: all
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges, and the recovery bench
+# at typ and fast, outside CI. Results go to build/crossings/results.txt, one line a run. A bench's
+# corners run one after another, because each run empties the bench's folder.
+CROSSING_BENCHES := ladder inmux preamp trimdac bias frontend tl1 tl2 regen chain step kick clktree slice
+CROSSING_CORNERS := slow ff_low ss_bcs ff_wcs
+CROSSINGS := benches/crossings/crossings.toml
+
+crossings: netlists cosim
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do echo $$bench; done | \
+	  xargs -P 4 -n 1 sh -c 'for corner in $(CROSSING_CORNERS); do \
+	    signoff sim $(CROSSINGS) $$0 --corner $$corner >build/crossings/$$0.$$corner.log 2>&1; \
+	    echo "exit $$?: $$(head -n 1 build/crossings/$$0.$$corner.log)" >>build/crossings/results.txt; done'
+	@for corner in typ fast; do echo $$corner; done | \
+	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 >build/crossings/recovery.$$0.log 2>&1; \
+	    echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)" >>build/crossings/results.txt'
+	sort build/crossings/results.txt
 
 # BLOCK BENCHES
 # make bench-preamp CORNER=slow prints what the block bench measures at one corner.
