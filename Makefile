@@ -11,9 +11,9 @@ GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_
   spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean crossings
+.PHONY: all netlists generated test convert clean crossings layout
 
-all: netlists cosim generated
+all: netlists cosim generated layout
 
 include mk/logic.mk
 
@@ -26,6 +26,17 @@ build/netlists/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $< >$@.log 2>&1
 	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $*"; cat $@.log; exit 1; }
+
+# SLICE LAYOUT
+# Magic exits 0 after a script error, so the script exits 1 itself. The LVS schematic is the slice over
+# the leaf netlists without their estimate capacitors.
+layout: netlists
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/humtri_slice.tcl </dev/null
+	tclsh layout/lvs_netlist.tcl
+
+layout-plot: layout
+	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/humtri_slice.gds -rd png=doc/slice_layout.png
 
 # GENERATED FILES
 # Each generated file must equal what its committed generator writes now.

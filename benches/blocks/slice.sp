@@ -25,19 +25,24 @@ vt3 trim3 0 0
 vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
-* input ramps from tap8 - 5 mV to tap8 + 5 mV over 20 ns
-bstim stim 0 v = v(tap8) - 5m + 10m * min(max((time - 2n) / 20n, 0), 1)
+* input ramps from tap8 - 30 mV to tap8 + 30 mV over 60 ns, 1 mV a clock cycle
+bstim stim 0 v = v(tap8) - 30m + 60m * min(max((time - 2n) / 60n, 0), 1)
 rvin stim vin 50
 xs vin tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
 xld ld dout vbench 0 sg13g2_inv_1
 cwd dout 0 10f
 .control
 set num_threads=1
-tran 20p 24n
-meas tran trip_time when v(dout)=0.6 rise=1
-meas tran slice_current avg i(vsup) from=4n to=24n
-meas tran supply_voltage avg v(vdd) from=4n to=24n
-let trip_mv = (trip_time - 2n) / 20n * 10 - 5
+tran 20p 64n
+* the search starts at 4 ns, past the first decisions, which start the SR latch from an undefined state
+meas tran trip_time when v(dout)=0.6 rise=1 td=4n
+* dout rises after the rising clock edge that follows the deciding falling edge,
+* so the threshold is read at the first falling edge past trip_time - 1.5 ns
+let search = trip_time - 1.5n
+meas tran sample_time when v(clk)=0.6 fall=1 td=$&search
+meas tran slice_current avg i(vsup) from=4n to=64n
+meas tran supply_voltage avg v(vdd) from=4n to=64n
+let trip_mv = (sample_time - 2n) / 60n * 60 - 30
 let slice_power_uw = -slice_current * supply_voltage * 1e6
 print trip_mv slice_power_uw
 * batch mode would run the analysis again after this block

@@ -1,0 +1,174 @@
+# SIZES
+# From cells/*.sch. Each device: total width (um), length (um), fingers; a tail gives
+# its unit count as fingers, and a trim DAC unit is one of the 31 sink units.
+set size {
+    dbuf.n1     {0.3  0.13 1}
+    dbuf.n2     {0.6  0.13 1}
+    dbuf.p1     {0.6  0.13 1}
+    dbuf.p2     {1.2  0.13 1}
+    mux.n       {1    0.13 1}
+    mux.p       {6    0.13 4}
+    pa.in       {16   0.13 4}
+    pa.load     {1.6  0.13 1}
+    pa.tail     {30   0.5  15}
+    dac.unit    {0.5  2    1}
+    dac.switch  {0.15 0.13 1}
+    tl1.in      {2    0.2  2}
+    tl1.cross   {5    0.13 2}
+    tl1.clock   {2    0.13 1}
+    tl1.tail    {20   0.5  10}
+    tl1.load    {1.6  0.5  1}
+    tl1.reset   {1.5  0.13 1}
+    tl2.in      {1.5  0.13 2}
+    tl2.cross   {1    0.13 2}
+    tl2.clock   {4    0.13 2}
+    tl2.tail    {20   0.5  10}
+    tl2.cap     {0.75 0.13 1}
+    tl2.diode   {3    0.13 1}
+    tl2.pcross  {2.5  0.13 1}
+    rg.clock    {4    0.13 2}
+    rg.in       {3    0.13 2}
+    rg.pcross   {0.6  0.13 1}
+    rg.ncross   {0.4  0.13 2}
+    rg.reset    {0.3  0.13 1}
+    sr.nin      {1    0.13 1}
+    sr.pin      {0.3  0.13 1}
+    sr.ndown    {0.7  0.13 1}
+    sr.pup      {2    0.13 1}
+    sr.nkeep    {0.15 0.26 1}
+    sr.pkeep    {0.2  0.26 1}
+}
+set W 26.0
+
+source [file join [file dirname [file normalize [info script]]] slice_procs.tcl]
+drc off
+file mkdir build/layout
+file delete -force build/layout/humtri_slice.mag
+cellname rename (UNNAMED) humtri_slice
+
+# A claim that fails, or any other error, stops the script with status 1, as Magic
+# itself would go on and exit 0.
+if {[catch {
+    # BLOCKS
+    set groups [dac_groups 1.65]
+    set places {cal 1.2}
+    dict for {bit group} $groups { dict set places t$bit [expr {[lindex $group 2] - 1.18}] }
+    set d [block_dbufs 0 $places]
+    set m [block_inmux [expr {[dict get $d top] + 0.3}]]
+    set dac [block_trimdac [expr {[dict get $m top] + 0.3}] $groups]
+    set pa [block_preamp [expr {[dict get $dac top] + 0.3}] 3.2]
+    set tl1 [block_tl1 [expr {[dict get $pa top] + 0.3}]]
+    set tl2 [block_tl2 [expr {[dict get $tl1 top] + 0.3}]]
+    set rg [block_regen [expr {[dict get $tl2 top] + 0.3}]]
+    set sr [block_srlatch [expr {[dict get $rg top] + 0.3}]]
+    set H [expr {[dict get $sr top] + 0.3}]
+
+    # POWER
+    rect m1 0 0 0.6 $H
+    rect m1 [expr {$W - 0.6}] 0 $W $H
+    label_at vss m1 0.3 [expr {$H / 2.0}]
+    label_at vdd m1 [expr {$W - 0.3}] [expr {$H / 2.0}]
+
+    # BUFFERS TO THE MUX AND THE TRIM DAC
+    set n [dict get $m n]
+    foreach net {cal_i cal_ib} {
+        lassign [dict get $d $net] x top
+        stack $net $x [expr {$top - 0.15}] 2 3
+        vrun $net m3 $x [expr {$top - 0.15}] [dict get $n gtrack,$net]
+        stack $net $x [dict get $n gtrack,$net] 2 3
+    }
+    foreach bit {4 3 2 1 0} {
+        foreach net [list t$bit t${bit}b] {
+            lassign [dict get $d $net] x top
+            lassign [dict get $dac $net] xd yd
+            if {abs($x - $xd) > 0.001} { error "$net: buffer at $x, DAC at $xd" }
+            stack $net $x [expr {$top - 0.15}] 2 4
+            vrun $net m4 $x [expr {$top - 0.15}] $yd
+        }
+    }
+
+    # ANALOG INPUTS
+    foreach net {vin tap} x {0.8 1.21} {
+        set y [dict get $n track,$net]
+        hrun $net m2 $y $x [lindex [dict get $n sd,$net] 0]
+        stack $net $x $y 2 4
+        vrun $net m4 $x 0 $y
+        label_at $net m4 $x 0.1
+    }
+    set x [lindex [dict get $pa inn] 0]
+    set y [dict get $n track,inn]
+    hrun inn m2 $y [lindex [dict get $n sd,inn] 0] $x
+    stack inn $x $y 2 4
+    vrun inn m4 $x $y [lindex [dict get $pa inn] 1]
+    lassign [dict get $m joins inp] x yn yp
+    if {abs($x - [lindex [dict get $pa inp] 0]) > 0.001} { error "inp: mux at $x, preamp at [dict get $pa inp]" }
+    stack inp $x $yp 3 4
+    vrun inp m4 $x $yp [lindex [dict get $pa inp] 1]
+    set x 1.62
+    set y [dict get $dac vbt]
+    stack vbt $x $y 2 4
+    vrun vbt m4 $x 0 $y
+    label_at vbt m4 $x 0.1
+
+    # PREAMP OUTPUTS TO TL1
+    foreach net {pa_p pa_n} {
+        set x [dict get $pa $net]
+        lassign [dict get $dac $net] yb
+        lassign [dict get $tl1 $net] xt yt
+        stack $net $x $yb 2 3
+        vrun $net m3 $x $yb $yt
+        stack $net $x $yt 2 3
+    }
+
+    # LATCH CHAIN
+    foreach {net from to} {l1_p tl1 tl2 l1_n tl1 tl2 l2_p tl2 rg l2_n tl2 rg rg_p rg sr rg_n rg sr} {
+        set a [set $from]
+        set b [set $to]
+        lassign [dict get $a $net] x ya
+        lassign [dict get $b $net] xb yb
+        vrun $net m3 $x $ya $yb
+    }
+    lassign [dict get $sr dout] x y
+    vrun dout m3 $x $y $H
+    label_at dout m3 $x [expr {$H - 0.1}]
+
+    # CLOCKS AND BIAS FROM THE TOP
+    foreach {net x} {clk 8.7 clkb 9.6} {
+        foreach block [list $tl1 $tl2] {
+            set ys [lrange [dict get $block $net] 1 end]
+            foreach yy $ys { stack $net $x $yy 2 4 }
+            if {[llength $ys] > 1} { wire $net m3 [expr {$x - 0.19}] [lindex $ys 0] [expr {$x + 0.19}] [lindex $ys 1] }
+        }
+        set low [lindex [lsort -real [lrange [dict get $tl1 $net] 1 end]] 0]
+        vrun $net m4 $x $low $H
+        label_at $net m4 $x [expr {$H - 0.1}]
+    }
+    lassign [dict get $rg clkb] xc yn yp
+    set yj [expr {[dict get $rg top] - 0.6}]
+    stack clkb 9.6 $yj 4 5
+    stack clkb $xc $yj 4 5
+    hrun clkb m5 $yj 9.6 $xc
+    vrun clkb m4 $xc $yn $yj
+    stack clkb $xc $yn 2 4
+    stack clkb $xc $yp 2 4
+    vrun clkb m3 $xc $yn $yp
+    set low 1e9
+    foreach block [list $pa $tl1 $tl2] {
+        lassign [dict get $block vbn] yy
+        stack vbn 17.0 $yy 2 4
+        set low [expr {min($low, $yy)}]
+    }
+    vrun vbn m4 17.0 $low $H
+    label_at vbn m4 17.0 [expr {$H - 0.1}]
+} message]} {
+    puts stderr "humtri_slice: $message"
+    exit 1
+}
+
+# OUTPUT
+cd build/layout
+save humtri_slice
+gds write humtri_slice.gds
+cd ../..
+puts "humtri_slice: [format %.2f $W] x [format %.2f $H] um"
+quit -noprompt
