@@ -74,6 +74,61 @@ Second review
      - A request and echo handshake across the two domains, with a timeout of several clk_cal cycles before clk counts as lost.
      - The logic tests at unrelated clock ratios and swept phases.
 
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists, benches, logic and configuration, with short runs on its netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - After a full-scale step the preamplifiers kick their taps through the pair's gate capacitance: tap 8 was 5 to 10 mV off at the next sampling instant, which shrinks the 9.4 mV overdrive to almost nothing.
+     - serious
+     - Ladder units of 50 ohm (200 ohm at mid-scale) and a preamplifier swing of about 0.25 V, which also cuts the Miller part of the kick. MIM decoupling of 1 pF a tap was tried and left out, because at 100 ohm it held one step's kick into the next sample.
+     - The recovery bench prints the worst tap deviation at a sampling instant; ``make bench-kick`` prints tap 8's deviation after each step.
+   * - V2
+     - One slice at slow fails a step from 1.06 V with 0.5 ns of lead: the preamplifier's outputs swing 0.7 V and TL1's reset leaves the last decision behind.
+     - serious
+     - Preamplifier loads of 1.6 um (swing near 0.25 V, 3.1 GHz at slow) and a 1.5 um TL1 reset.
+     - ``make bench-step CORNER=slow`` sweeps the lead from 0.35 to 0.9 ns; the recovery row at slow.
+   * - V3
+     - dout is valid 471 ps after the slices' rising edge at slow, and a small overdrive resolves later still, close to clkout's falling edge.
+     - serious
+     - An output latch whose pull-down is driven straight from the regen, with a weak keeper.
+     - The chain bench's rows chain_decisions (every corner) and capture_margin (slow), with a planted latch fault.
+   * - V4
+     - The trim unit is 0.71 uA from a plain mirror: the step is 1.19 mV at slow and 1.82 mV at fast, and 1 um^2 sink units are not monotonic at the MSB.
+     - serious
+     - The gm-tracking unit of the plan and larger sink units.
+     - The trim DAC bench at taps 1, 8 and 15 and every corner; trim_in_range at slow.
+   * - V5
+     - clk and clkb to a slice come through different drivers, so TL1's reset can outlive its pair's tracking.
+     - serious
+     - Matched drivers for both phases, with a cross-coupled pair between them; clkb rises before clk falls at every corner.
+     - The clock tree bench prints the skew and each slice's crossing, and fails rather than print a crossing that it could not find.
+   * - V6
+     - The leaf schematics were grids of labelled devices typed out by a writer.
+     - minor
+     - Each leaf cell drawn as a wired schematic; the ladder and the clock tree are typed out by short scripts whose output is wired.
+     - ``make generated`` checks the typed-out files; the slice's LVS against the schematics.
+   * - V7
+     - CI took 40 minutes because the convert decks carried the steps.
+     - serious
+     - The steps moved to a recovery bench at slow, and convert keeps the calibration and the ramp.
+     - The CI time recorded in the README.
+   * - V8
+     - A 484 MHz tone loses 19% of its amplitude at slow through the slow front end, so a model without the front end's bandwidth claims too high an ENOB.
+     - serious
+     - The V2 fixes; the model will carry each comparator's bandwidth.
+     - The model's ENOB row and a transistor tone run, both not built yet (pending).
+
 Minor findings
 --------------
 

@@ -11,7 +11,7 @@ With one small steering switch per bit, code 15 to 16 moved the threshold by 0.3
 Preamplifier gain and bandwidth across corners
 ----------------------------------------------
 
-The triode PMOS loads with their gates at vss vary about two times in resistance from slow to fast, so the gain runs from 1.6 (fast) to 3.8 (slow) and the bandwidth from 1.8 GHz (slow) to 4.2 GHz (fast), against 3 to 5 and at least 2.5 GHz. No load width meets both. This is not fixed in the first cut. The candidates are a load gate bias from a replica that holds the drop near 0.15 V, or less capacitance at the outputs (TL1's input and the DAC's sinks).
+The triode PMOS loads with their gates at vss vary about two times in resistance from slow to fast, so the gain runs from 1.6 (fast) to 3.8 (slow) and the bandwidth from 1.8 GHz (slow) to 4.2 GHz (fast), against 3 to 5 and at least 2.5 GHz. No load width meets both. The loads are now 1.6 um wide for the recovery row (see below), which gives 3.1 to 6.3 GHz and a gain of only 1.1 to 2.2. The gain budget stays open. The candidates are a load gate bias from a replica that holds the drop near 0.15 V, or less capacitance at the outputs (TL1's input and the DAC's switches).
 
 Trim step drift with a plain mirror
 -----------------------------------
@@ -51,7 +51,7 @@ The clock tree delays the slices' clock by 270 ps (fast) to 551 ps (slow) after 
 Late decisions at the slow corner
 ---------------------------------
 
-dout is valid 471 ps after the slices' rising edge at the slow corner, against the 350 ps of the conventions. The regenerative latch's PMOS pair gets only about 0.15 V of overdrive from TL2's low level, and the NAND latch adds about 300 ps behind that slow edge. Decisions are still right, and the logic's capture at the falling edge of clkout, about 570 ps after the leaf's rising edge, still sees them. This is not fixed in the first cut, and it needs a faster latch or output stage rather than more sizing.
+dout is valid 471 ps after the slices' rising edge at the slow corner, against the 350 ps of the conventions. The regenerative latch's PMOS pair gets only about 0.15 V of overdrive from TL2's low level, and the NAND latch adds about 300 ps behind that slow edge. Decisions are still right, and the logic's capture at the falling edge of clkout, about 570 ps after the leaf's rising edge, still sees them. The output latch was replaced (see "Decisions late at the capture edge").
 
 Trim DAC not monotonic at the MSB under mismatch
 ------------------------------------------------
@@ -61,9 +61,29 @@ In one of 30 mismatch runs at the slow corner, code 16 put the threshold 0.70 mV
 Decisions held over after a full-scale step down
 ------------------------------------------------
 
-In the convert bench at typ and slow, a 9.4 mV overdrive sample that follows a sample at 1.06 V is wrong in about one case in two, and always in the same direction: the comparator whose tap lies 9.4 mV above the input still reads 1, as it did for the full-scale sample before. Samples that follow a step up from 0.74 V are right. The preamplifier (1.8 GHz at slow, against 2.5 GHz) and TL1's reset are the first suspects, since a full-scale step drives both far into one side. This is not fixed in the first cut, and the recovery row stays open with its count of wrong decisions.
+In the convert bench at typ and slow, a 9.4 mV overdrive sample that follows a sample at 1.06 V is wrong in about one case in two, and always in the same direction: the comparator whose tap lies 9.4 mV above the input still reads 1, as it did for the full-scale sample before. Samples that follow a step up from 0.74 V are right. The preamplifier (1.8 GHz at slow, against 2.5 GHz) and TL1's reset are the first suspects, since a full-scale step drives both far into one side. The cause is given in "Preamplifier saturated by a full-scale step".
 
 Input levels timed to the clock pin
 -----------------------------------
 
 The first convert stimulus changed its level half a period after the clock pin's rising edge. The clock tree delays the slices' clock by 0.27 to 0.55 ns, so at the slow corner the slices sampled the input in the middle of its transition. The levels now change 0.9 ns after the pin's rising edge, which is about half a period ahead of the slices' falling edge at every corner.
+
+Preamplifier saturated by a full-scale step
+-------------------------------------------
+
+The recovery bench at slow counted 42 wrong decisions of 60, and one slice on its own ladder failed steps with up to 0.55 ns of lead (``make bench-step CORNER=slow``). Probing the slice showed why. With 1.1/0.13 um loads the whole 150 uA tail in one branch drops 0.7 V, because the load leaves triode, so the outputs start 0.7 V apart and take about 500 ps to cross zero for a 9.4 mV overdrive. TL1 then latched its own leftover of -70 mV. The loads are now 1.6 um, which keeps the full-scale swing near 0.25 V, and TL1's reset switch is 1.5 um instead of 0.5 um. Every lead from 0.35 to 0.9 ns now resolves at slow, and the recovery bench at slow on the schematic gives 0 wrong decisions. Neither change alone was enough: the wider loads left 4 of 12 steps wrong, the wider reset alone (with the ladder below) passed the macro's kick bench but not the short leads.
+
+Taps kicked by the preamplifiers
+--------------------------------
+
+The kick bench (the macro at trim code 16 without the logic) showed tap 8 off by 11.0 mV at the sampling instant after a step from 0.74 V at slow, and 9.3 mV after one from 1.06 V. Part of the kick is the pair's gate-source charge as the tail follows the input, and part is the Miller charge of the outputs' 0.7 V swing. With 50 ohm ladder units (200 ohm at mid-scale) and the preamplifier's smaller swing, tap 8 stays within 1.03 mV at every sampling instant, and the recovery bench's worst tap is 1.66 mV off at slow. MIM decoupling of 1 pF a tap was tried first. At 100 ohm it cut the first kick to 3.7 mV but held it into the next sample, so the sign of the error stopped following the step, and 25 ohm units with 0.5 pF did worse than 25 ohm units alone. The ladder has no tap decoupling, and the references now carry 366 uA.
+
+Decisions late at the capture edge
+----------------------------------
+
+The NAND output latch took three gates for a falling dout (input inverter, then both NANDs), so at slow a 1 mV decision was valid 599 ps after the slices' rising edge and only 90 ps before clkout's falling edge. Each side of the latch now drives dout down straight from the other regen output, with a weak long-channel keeper, which gives 515 ps and 174 ps of margin. The 50 mV decision is valid at 388 ps, still over the 350 ps of the conventions, because the regen's PMOS pair gets little overdrive from TL2's low level.
+
+clkb rising after clk fell
+--------------------------
+
+In the first clock tree clkb reached a slice 8 to 20 ps after clk had fallen, so TL1's reset was still on after its pair stopped tracking. Both phases now come from matched chains with a cross-coupled pair between them, and the quarter drivers' PMOS is 2.2 times their NMOS, so clkb rises 3.7 to 7.3 ps before clk falls at every corner. The tree still draws 3.39 mA at typ against 1.8 mA, because the slices' gates and the wire estimates alone take 1.10 mA.

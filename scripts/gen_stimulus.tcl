@@ -33,8 +33,10 @@ proc write_stimulus {file comment params frac delta} {
 }
 
 # RAMP
-# The slices sample 0.37 to 0.64 ns after the input moves, because their clock lags the pin by 0.27 to
-# 0.55 ns. The input waits at the ramp's first level while the calibration ignores it.
+# The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns. The
+# slices sample on their clock's falling edge, which follows the pin's by the clock tree's delay, so a
+# level leads its sample by 0.1 ns plus that delay. The input waits at the ramp's first level while the
+# calibration ignores it.
 set ramp_ns 71
 set ramp_from [expr {$start + $shift}]
 set ramp_to [expr {$ramp_from + $ramp_ns}]
@@ -46,7 +48,7 @@ write_stimulus convert_stimulus.inc "ramp from $ramp_from ns to $ramp_to ns" \
 
 # STEPS
 # Each tap is reached from both ends of the range, once above and once below it, with one level a
-# cycle. Levels change 0.9 ns after the pin's rising edge.
+# cycle, at the ramp's phase.
 set time $ramp_from
 set previous $wait
 set previous_delta 0
