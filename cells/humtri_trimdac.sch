@@ -6,8 +6,12 @@ S {}
 E {}
 T {dummy unit
 at the array end} -400 100 0 0 0.2 0.2 {}
-T {16 trim units, long L for
-matching and output resistance} 90 175 0 0 0.2 0.2 {}
+T {16 trim units, one instance each
+so every unit has its own draw;
+4 um^2 keeps the MSB monotonic
+under mismatch, and L of 8 um keeps
+the current within 4% of the bias
+diode over the sink's drain range} 90 175 0 0 0.2 0.2 {}
 T {8 trim units} 510 175 0 0 0.2 0.2 {}
 T {4 trim units} 930 175 0 0 0.2 0.2 {}
 T {2 trim units} 1350 175 0 0 0.2 0.2 {}
@@ -129,23 +133,23 @@ N 840 340 1260 340 {}
 N 1260 340 1680 340 {}
 N 1680 340 1980 340 {}
 N 1980 340 2040 340 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -320 200 0 0 {name=M0 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M14 l=2u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -320 200 0 0 {name=M0 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 200 0 0 {name=M14[15:0] l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 60 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 60 0 1 {name=M34 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M13 l=2u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M13[7:0] l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 280 60 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 60 0 1 {name=M33 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 200 0 0 {name=M12 l=2u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 200 0 0 {name=M12[3:0] l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 60 0 1 {name=M32 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M11 l=2u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 200 0 0 {name=M11[1:0] l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 60 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 60 0 1 {name=M31 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 200 0 0 {name=M10 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1660 200 0 0 {name=M10 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 60 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 60 0 1 {name=M30 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 1 {name=M1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 200 0 1 {name=M1 l=8u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {iopin.sym} -560 -100 0 1 {name=p1 lab=outp}
 C {iopin.sym} -560 -60 0 1 {name=p2 lab=outn}
 C {ipin.sym} -560 -20 0 0 {name=p3 lab=b4}

@@ -1,5 +1,5 @@
 humtri_preamp block bench
-.param vdd=1.2
+.param vdd=1.2 vrefp=1.05 vrefn=0.75
 .param tap=0.77
 
 vsup vdd 0 {vdd}
@@ -8,7 +8,10 @@ vsup vdd 0 {vdd}
 ib 0 ibias 20u
 rb ibias 0 1meg
 cb ibias 0 1p
-xbias ibias vbn vbt vdd 0 humtri_bias
+* The trim unit's replica pair on the nominal voltages of taps 7 and 8
+vtapa tapa 0 {vrefn+7*(vrefp-vrefn)/16}
+vtapb tapb 0 {vrefn+8*(vrefp-vrefn)/16}
+xbias ibias vbn vbt vdd 0 tapa tapb humtri_bias
 
 * INPUTS
 * 50 ohm sources at the tap common mode, 1 V differential in ac
