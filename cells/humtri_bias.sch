@@ -12,8 +12,9 @@ T {vbn decoupling,
 about 0.2 pF} 210 110 0 0 0.2 0.2 {}
 T {copy of the preamplifier pair,
 its bulk at vss as there; tapb is
-one LSB above tapa, so I(M4) - I(M3)
-is gm times 18.75 mV} 610 -10 0 0 0.2 0.2 {}
+two LSB above tapa, so I(M4) - I(M3)
+is gm times 37.5 mV and the pair's
+own offset counts half as much} 610 -10 0 0 0.2 0.2 {}
 T {15 tail units of 10 uA,
 as in the preamplifier} 760 200 0 0 0.2 0.2 {}
 T {64 units keep the diode near
@@ -31,9 +32,9 @@ offsets the later mirrors'
 rise towards fast} 1225 -25 0 0 0.2 0.2 {}
 T {7/8 of
 the difference} 1540 -200 0 0 0.2 0.2 {}
-T {18 trim units as the diode,
+T {35 trim units as the diode,
 so a unit carries the
-difference times 7/144} 1260 210 0 0 0.2 0.2 {}
+difference times 1/40} 1260 210 0 0 0.2 0.2 {}
 T {vbt decoupling,
 about 0.2 pF} 1740 110 0 0 0.2 0.2 {}
 T {tapa must be the lower tap: swapped,
@@ -159,7 +160,7 @@ C {lab_wire.sym} 640 -40 0 1 {name=l8 lab=rep_a}
 C {lab_wire.sym} 1040 20 0 1 {name=l9 lab=rep_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 1 {name=M8 l=0.5u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -100 0 0 {name=M9 l=0.5u w=4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=M10 l=8u w=0.5u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=M10 l=8u w=0.5u ng=1 m=35 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=ibias}
 C {opin.sym} 1900 40 0 0 {name=p2 lab=vbn}

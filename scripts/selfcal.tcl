@@ -87,7 +87,7 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 iib vbench ibias 20u
 rib vbench ibias 1meg
 cib vbench ibias 1p
-xbias ibias vbn vbt vdd 0 tap7 tap8 humtri_bias
+xbias ibias vbn vbt vdd 0 tap7 tap9 humtri_bias
 
 * CLOCKS
 vclk clksrc 0 pulse(0 {vdd} 0.48n 40p 40p 0.46n 1n)

@@ -10,7 +10,7 @@ else
   sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils >/dev/null
 fi
 
-for tool in tclsh make gnuplot xschem ngspice iverilog vvp signoff stdbuf python3; do
+for tool in tclsh make gnuplot xschem ngspice iverilog vvp magic signoff stdbuf python3; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not installed"; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" ] || { echo "setup: the IHP SG13G2 PDK is not under PDK_ROOT"; exit 1; }

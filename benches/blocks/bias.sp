@@ -18,7 +18,7 @@ cb ibias 0 1p
 
 * The block's own supply current through vbias
 vbias vdd vdd_bias 0
-xdut ibias vbn vbt vdd_bias 0 tap7 tap8 humtri_bias
+xdut ibias vbn vbt vdd_bias 0 tap7 tap9 humtri_bias
 
 * LOADS
 * Gates of 15 slices of tail units (15 + 10 + 10 each) and of 15 trim arrays (33 units each)

@@ -13,7 +13,7 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 iib vbench ibias 20u
 rib vbench ibias 1meg
 cib vbench ibias 1p
-xbias ibias vbn vbt vdd 0 tap7 tap8 humtri_bias
+xbias ibias vbn vbt vdd 0 tap7 tap9 humtri_bias
 
 * CLOCKS
 * The slice's clk rises at k + 0.5 ns and falls, sampling, at k + 1 ns. clkout is the macro's

@@ -12,7 +12,7 @@ xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap
 ib 0 ibias 20u
 rb ibias 0 1meg
 cb ibias 0 1p
-xbias ibias vbn vbt vdd 0 tap7 tap8 humtri_bias
+xbias ibias vbn vbt vdd 0 tap7 tap9 humtri_bias
 
 * CODE
 * Offset binary, MSB first, through the bit buffers
