@@ -11,7 +11,7 @@ GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_
   spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean crossings layout
+.PHONY: all netlists generated test convert clean crossings crossings-recovery layout
 
 all: netlists cosim generated layout
 
@@ -67,7 +67,8 @@ clean:
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, and the recovery bench
 # at typ and fast, outside CI. Results go to build/crossings/results.txt, one line a run. A bench's
-# corners run one after another, because each run empties the bench's folder.
+# corners run one after another, because each run empties the bench's folder. CROSSING_FLAGS=--schematic
+# runs them on the schematic slice.
 CROSSING_BENCHES := ladder inmux preamp trimdac bias frontend tl1 tl2 regen chain step kick clktree slice
 CROSSING_CORNERS := slow ff_low ss_bcs ff_wcs
 CROSSINGS := benches/crossings/crossings.toml
@@ -76,12 +77,16 @@ crossings: netlists cosim
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do echo $$bench; done | \
 	  xargs -P 4 -n 1 sh -c 'for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $$0 --corner $$corner >build/crossings/$$0.$$corner.log 2>&1; \
-	    echo "exit $$?: $$(head -n 1 build/crossings/$$0.$$corner.log)" >>build/crossings/results.txt; done'
-	@for corner in typ fast; do echo $$corner; done | \
-	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 >build/crossings/recovery.$$0.log 2>&1; \
-	    echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)" >>build/crossings/results.txt'
+	    signoff sim $(CROSSINGS) $$0 --corner $$corner $(CROSSING_FLAGS) >build/crossings/$$0.$$corner.log 2>&1; \
+	    echo "exit $$?: $$(head -n 1 build/crossings/$$0.$$corner.log)" >>build/crossings/results.txt; \
+	    cp build/signoff/crossings.sim.$$0/spec/$$0/$$corner/run.log build/crossings/$$0.$$corner.run.log 2>/dev/null; done'
 	sort build/crossings/results.txt
+
+crossings-recovery: netlists cosim
+	@mkdir -p build/crossings
+	@for corner in typ fast; do echo $$corner; done | \
+	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 $(CROSSING_FLAGS) >build/crossings/recovery.$$0.log 2>&1; \
+	    echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)"'
 
 # BLOCK BENCHES
 # make bench-preamp CORNER=slow prints what the block bench measures at one corner.

@@ -11,11 +11,11 @@ set size {
     pa.in       {16   0.13 4}
     pa.load     {1.6  0.13 1}
     pa.tail     {30   0.5  15}
-    dac.unit    {0.5  2    1}
+    dac.unit    {0.5  8    1}
     dac.switch  {0.15 0.13 1}
     tl1.in      {2    0.2  2}
     tl1.cross   {5    0.13 2}
-    tl1.clock   {2    0.13 1}
+    tl1.clock   {2    0.13 2}
     tl1.tail    {20   0.5  10}
     tl1.load    {1.6  0.5  1}
     tl1.reset   {1.5  0.13 1}
@@ -24,8 +24,8 @@ set size {
     tl2.clock   {4    0.13 2}
     tl2.tail    {20   0.5  10}
     tl2.cap     {0.75 0.13 1}
-    tl2.diode   {3    0.13 1}
-    tl2.pcross  {2.5  0.13 1}
+    tl2.diode   {3    0.13 2}
+    tl2.pcross  {2.5  0.13 2}
     rg.clock    {4    0.13 2}
     rg.in       {3    0.13 2}
     rg.pcross   {0.6  0.13 1}
@@ -50,18 +50,20 @@ cellname rename (UNNAMED) humtri_slice
 # itself would go on and exit 0.
 if {[catch {
     # BLOCKS
+    # The preamplifier's outputs run straight from the trim DAC to TL1 at xo and its mirror.
+    set xo 8.2
     set groups [dac_groups 1.65]
     set places {cal 1.2}
     dict for {bit group} $groups { dict set places t$bit [expr {[lindex $group 2] - 1.18}] }
     set d [block_dbufs 0 $places]
     set m [block_inmux [expr {[dict get $d top] + 0.3}]]
     set dac [block_trimdac [expr {[dict get $m top] + 0.3}] $groups]
-    set pa [block_preamp [expr {[dict get $dac top] + 0.3}] 3.2]
-    set tl1 [block_tl1 [expr {[dict get $pa top] + 0.3}]]
-    set tl2 [block_tl2 [expr {[dict get $tl1 top] + 0.3}]]
+    set pa [block_preamp [expr {[dict get $dac top] + 0.3}] $xo]
+    set tl1 [block_tl1 [expr {[dict get $pa top] + 0.3}] $xo [expr {$W / 2.0 - 3.9}]]
+    set tl2 [block_tl2 [expr {[dict get $tl1 top] + 1.71}] [lindex [dict get $tl1 branch,l1_p] 0]]
     set rg [block_regen [expr {[dict get $tl2 top] + 0.3}]]
-    set sr [block_srlatch [expr {[dict get $rg top] + 0.3}]]
-    set H [expr {[dict get $sr top] + 0.3}]
+    set sr [block_srlatch [expr {[dict get $rg top] + 0.3}] [lindex [dict get $rg rg_n] 0] [lindex [dict get $rg rg_p] 0]]
+    set H [expr {[dict get $sr top] + 1.8}]
 
     # POWER
     rect m1 0 0 0.6 $H
@@ -95,71 +97,76 @@ if {[catch {
         vrun $net m4 $x 0 $y
         label_at $net m4 $x 0.1
     }
-    set x [lindex [dict get $pa inn] 0]
-    set y [dict get $n track,inn]
-    hrun inn m2 $y [lindex [dict get $n sd,inn] 0] $x
-    stack inn $x $y 2 4
-    vrun inn m4 $x $y [lindex [dict get $pa inn] 1]
-    lassign [dict get $m joins inp] x yn yp
-    if {abs($x - [lindex [dict get $pa inp] 0]) > 0.001} { error "inp: mux at $x, preamp at [dict get $pa inp]" }
-    stack inp $x $yp 3 4
-    vrun inp m4 $x $yp [lindex [dict get $pa inp] 1]
+    foreach net {inn inp} {
+        lassign [dict get $pa $net] x yp
+        set y [dict get $n track,$net]
+        hrun $net m2 $y [lindex [dict get $n sd,$net] end] $x
+        stack $net $x $y 2 4
+        vrun $net m4 $x $y $yp
+        stack $net $x $yp 2 4
+    }
     set x 1.62
     set y [dict get $dac vbt]
     stack vbt $x $y 2 4
     vrun vbt m4 $x 0 $y
     label_at vbt m4 $x 0.1
 
-    # PREAMP OUTPUTS TO TL1
+    # PREAMP OUTPUTS, TRIM DAC TO TL1
     foreach net {pa_p pa_n} {
-        set x [dict get $pa $net]
+        lassign [dict get $pa $net] x
         lassign [dict get $dac $net] yb
         lassign [dict get $tl1 $net] xt yt
+        if {abs($x - $xt) > 0.001} { error "$net: preamp at $x, TL1 at $xt" }
         stack $net $x $yb 2 3
         vrun $net m3 $x $yb $yt
-        stack $net $x $yt 2 3
     }
 
     # LATCH CHAIN
-    foreach {net from to} {l1_p tl1 tl2 l1_n tl1 tl2 l2_p tl2 rg l2_n tl2 rg rg_p rg sr rg_n rg sr} {
-        set a [set $from]
-        set b [set $to]
-        lassign [dict get $a $net] x ya
-        lassign [dict get $b $net] xb yb
-        vrun $net m3 $x $ya $yb
+    # Each output of TL1 meets its branch riser on a Metal2 bridge between TL1's vdd rail and
+    # TL2's vss rail. Both rails carry a Metal2 shield 0.8 um from the nearer bridge, so that
+    # the two bridges, 1 um apart, see the same neighbours.
+    set ya [expr {[dict get $tl1 top] - 0.39}]
+    set yb [expr {$ya + 2.6}]
+    set xs [expr {[lindex [dict get $tl1 branch,l1_p] 0] - 0.3}]
+    foreach net {vdd vss} yy [list $ya $yb] {
+        hrun $net m2 $yy $xs [mirror $xs]
+        foreach x [list $xs [mirror $xs]] { via1 $x $yy h h }
+    }
+    foreach net {l1_p l1_n} yy [list [expr {$ya + 0.8}] [expr {$yb - 0.8}]] {
+        set xa [lindex [dict get $tl1 branch,$net] 0]
+        set xm [lindex [dict get $tl1 $net] 0]
+        stack $net $xa $yy 2 3
+        stack $net $xm $yy 2 3
+        hrun $net m2 $yy $xa $xm
+    }
+    foreach {net from to} {l1_p tl1 tl2 l1_n tl1 tl2 branch,l1_p tl1 tl2 branch,l1_n tl1 tl2 l2_p tl2 rg l2_n tl2 rg
+                           rg_p rg sr rg_n rg sr} {
+        lassign [dict get [set $from] $net] x ya
+        lassign [dict get [set $to] $net] xb yb
+        if {abs($x - $xb) > 0.001} { error "$net: $from at $x, $to at $xb" }
+        vrun [lindex [split $net ,] end] m3 $x $ya $yb
     }
     lassign [dict get $sr dout] x y
     vrun dout m3 $x $y $H
     label_at dout m3 $x [expr {$H - 0.1}]
 
     # CLOCKS AND BIAS FROM THE TOP
-    foreach {net x} {clk 8.7 clkb 9.6} {
-        foreach block [list $tl1 $tl2] {
-            set ys [lrange [dict get $block $net] 1 end]
-            foreach yy $ys { stack $net $x $yy 2 4 }
-            if {[llength $ys] > 1} { wire $net m3 [expr {$x - 0.19}] [lindex $ys 0] [expr {$x + 0.19}] [lindex $ys 1] }
+    # Each net comes down both edges of the slice, so that both sides of the chain see it alike.
+    set yj [expr {[dict get $sr top] + 0.2}]
+    foreach {net x} {clk 1.3 clkb 1.9 vbn 2.5} {
+        set ys {}
+        foreach block [list $pa $tl1 $tl2 $rg] {
+            if {[dict exists $block $net]} { lappend ys {*}[dict get $block $net] }
         }
-        set low [lindex [lsort -real [lrange [dict get $tl1 $net] 1 end]] 0]
-        vrun $net m4 $x $low $H
-        label_at $net m4 $x [expr {$H - 0.1}]
+        foreach side [list $x [mirror $x]] {
+            foreach yy $ys { stack $net $side $yy 2 4 }
+            vrun $net m4 $side [tcl::mathfunc::min {*}$ys] $yj
+            stack $net $side $yj 4 5
+        }
+        hrun $net m5 $yj $x [mirror $x]
+        label_at $net m5 [expr {$W / 2.0}] $yj
+        set yj [expr {$yj + 0.5}]
     }
-    lassign [dict get $rg clkb] xc yn yp
-    set yj [expr {[dict get $rg top] - 0.6}]
-    stack clkb 9.6 $yj 4 5
-    stack clkb $xc $yj 4 5
-    hrun clkb m5 $yj 9.6 $xc
-    vrun clkb m4 $xc $yn $yj
-    stack clkb $xc $yn 2 4
-    stack clkb $xc $yp 2 4
-    vrun clkb m3 $xc $yn $yp
-    set low 1e9
-    foreach block [list $pa $tl1 $tl2] {
-        lassign [dict get $block vbn] yy
-        stack vbn 17.0 $yy 2 4
-        set low [expr {min($low, $yy)}]
-    }
-    vrun vbn m4 17.0 $low $H
-    label_at vbn m4 17.0 [expr {$H - 0.1}]
 } message]} {
     puts stderr "humtri_slice: $message"
     exit 1

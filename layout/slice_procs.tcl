@@ -43,13 +43,17 @@ proc vwire {layer x y0 y1 {width 0.2}} {
 # TRANSISTOR ROWS
 # A row is one diffusion strip of vertical fingers. Source and drain stripes run to
 # Metal2 tracks on the side given by -dir and gates to pads on the other side. Stripes
-# of the rail net run on past the tracks to the tap rail.
+# of the rail net run on past the tracks to the tap rail. A row narrower than its band
+# sits against the tracks and is given -lift, the distance by which its gate pads rise
+# to the band's pad levels. -gpads sets the pad level of each finger in turn, and the
+# nets in -notracks and -nogtracks get no source and drain or gate track of their own.
 set pitch(track) 0.41
 set pitch(gate) 0.5
 
 proc row {type x y w l gates nets args} {
     global pitch
-    array set opt {-dir up -tbase 0.3 -levels {} -glevels {} -rail {} -dummies 0 -railx {} -norail 0 -wband 0 -ntracks 0}
+    array set opt {-dir up -tbase 0.3 -levels {} -glevels {} -rail {} -dummies 0 -railx {} -norail 0 -wband 0 -ntracks 0
+                   -lift 0 -gpads {} -notracks {} -nogtracks {}}
     array set opt $args
     set sign [expr {$opt(-dir) eq "up" ? 1 : -1}]
     set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
@@ -58,7 +62,12 @@ proc row {type x y w l gates nets args} {
 
     # track levels
     set levels [free_levels $opt(-levels) [lsearch -all -inline -not $nets $opt(-rail)]]
-    set glevels [free_levels $opt(-glevels) $gates]
+    if {[llength $opt(-gpads)]} {
+        set padlevels $opt(-gpads)
+    } else {
+        set glevels [free_levels $opt(-glevels) $gates]
+        set padlevels [lmap net $gates { dict get $glevels $net }]
+    }
     set top $opt(-ntracks)
     dict for {net level} $levels { if {$level + 1 > $top} { set top [expr {$level + 1}] } }
     set wd [expr {max($w, 0.3)}]
@@ -66,6 +75,7 @@ proc row {type x y w l gates nets args} {
     set band [expr {max($wd, $opt(-wband))}]
     set vtrack [expr {$band + $opt(-tbase)}]
     set vrail [expr {$top ? $vtrack + ($top - 1) * $pitch(track) + 0.545 : $band + 0.5}]
+    set lift $opt(-lift)
 
     # finger positions
     set regions {}
@@ -113,12 +123,17 @@ proc row {type x y w l gates nets args} {
         }
         rect m1 [expr {$cx - 0.08}] [{*}$gy 0.02] [expr {$cx + 0.08}] [{*}$gy $end]
     }
-    foreach gx $fingers net $gates {
-        set vpad [expr {-0.315 - [dict get $glevels $net] * $pitch(gate)}]
+    set pads {}
+    foreach gx $fingers net $gates level $padlevels {
+        set vpad [expr {-0.315 - $lift - $level * $pitch(gate)}]
         gate_pad $gx [{*}$gy $vpad] $l
         rect poly [expr {$gx - $l / 2.0}] [{*}$gy [expr {$w + 0.18}]] [expr {$gx + $l / 2.0}] [{*}$gy $vpad]
+        set half [expr {max(0.15, $l / 2.0)}]
+        set ends [lsort -real [list [{*}$gy $w] [{*}$gy [expr {$vpad - 0.15}]]]]
+        claimat poly $net [expr {$gx - $half}] [lindex $ends 0] [expr {$gx + $half}] [lindex $ends 1]
         via1 $gx [{*}$gy $vpad]
         dict lappend result g,$net $gx
+        dict lappend pads [list $net $level] $gx
     }
 
     # dummy islands tied to the rail net
@@ -126,7 +141,7 @@ proc row {type x y w l gates nets args} {
         foreach left $islands side {0 1} {
             rect $diff $left [{*}$gy 0] [expr {$left + 0.68 + $l}] [{*}$gy $w]
             set gx [expr {$left + 0.34 + $l / 2.0}]
-            set vpad -0.315
+            set vpad [expr {-0.315 - $lift}]
             gate_pad $gx [{*}$gy $vpad] $l
             rect poly [expr {$gx - $l / 2.0}] [{*}$gy [expr {$w + 0.18}]] [expr {$gx + $l / 2.0}] [{*}$gy $vpad]
             foreach cx [list [expr {$left + 0.15}] [expr {$left + 0.34 + $l + 0.19}]] {
@@ -145,15 +160,18 @@ proc row {type x y w l gates nets args} {
     dict for {net level} $levels {
         if {![dict exists $result sd,$net]} continue
         set v [expr {$vtrack + $level * $pitch(track)}]
+        dict set result track,$net [{*}$gy $v]
+        if {$net in $opt(-notracks)} continue
         set xs [dict get $result sd,$net]
         track $net m2 [{*}$gy $v] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.145
-        dict set result track,$net [{*}$gy $v]
     }
-    dict for {net level} $glevels {
-        set v [expr {-0.315 - $level * $pitch(gate)}]
-        set xs [dict get $result g,$net]
+    dict for {key xs} $pads {
+        lassign $key net level
+        set v [expr {-0.315 - $lift - $level * $pitch(gate)}]
+        dict set result gtrack,$net,$level [{*}$gy $v]
+        if {![dict exists $result gtrack,$net]} { dict set result gtrack,$net [{*}$gy $v] }
+        if {$net in $opt(-nogtracks)} continue
         track $net m2 [{*}$gy $v] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] 0.145
-        dict set result gtrack,$net [{*}$gy $v]
     }
 
     # rail and well
@@ -161,7 +179,7 @@ proc row {type x y w l gates nets args} {
     if {$railx eq ""} { set railx [list [expr {$left - 0.3}] [expr {$right + 0.3}]] }
     lassign $railx rx0 rx1
     if {!$opt(-norail)} { rail $type $rx0 $rx1 [{*}$gy $vrail] }
-    set vlow [expr {-0.315 - [tcl::mathfunc::max {*}[dict values $glevels]] * $pitch(gate) - 0.155}]
+    set vlow [expr {-0.315 - $lift - [tcl::mathfunc::max {*}$padlevels] * $pitch(gate) - 0.155}]
     if {$type eq "p"} {
         rect nwell [expr {$left - 0.31}] [{*}$gy -0.31] [expr {$right + 0.31}] [{*}$gy [expr {$vrail + 0.39}]]
     }
@@ -263,11 +281,11 @@ proc rail {type x0 x1 y} {
 }
 
 # ROUTING
-# Every wire outside the row internals is claimed for its net, and a claim that comes
-# within the metal spacing of another net's stops the script.
+# Every wire outside the row internals, and every gate above its diffusion, is claimed for
+# its net, and a claim that comes within the spacing of another net's stops the script.
 set claims {}
 proc claim {layer net x0 y0 x1 y1} {
-    set space [expr {$layer eq "m1" ? 0.179 : 0.209}]
+    set space [expr {$layer in {m1 poly} ? 0.179 : 0.209}]
     foreach other $::claims {
         lassign $other layer2 net2 a0 b0 a1 b1
         if {$layer2 ne $layer || $net2 eq $net} continue
@@ -276,6 +294,11 @@ proc claim {layer net x0 y0 x1 y1} {
         }
     }
     lappend ::claims [list $layer $net $x0 $y0 $x1 $y1]
+}
+
+proc claimat {layer net x0 y0 x1 y1} {
+    lassign $::origin ox oy
+    claim $layer $net [expr {$x0 + $ox}] [expr {$y0 + $oy}] [expr {$x1 + $ox}] [expr {$y1 + $oy}]
 }
 
 proc wire {net layer x0 y0 x1 y1} {
@@ -333,6 +356,107 @@ proc alternate {first second count} {
     set out {}
     for {set i 0} {$i <= $count} {incr i} { lappend out [expr {$i % 2 ? $second : $first}] }
     return $out
+}
+
+# MIRRORED ROWS
+# The chain from the preamplifier to the regenerative latch is drawn about the slice's
+# middle line. Each side is the mirror image of the other with every net of pairs
+# exchanged for its twin, so the two sides of a differential net see the same wiring.
+proc mirror {x} { expr {$::W - $x} }
+
+proc twin {pairs net} {
+    if {[dict exists $pairs $net]} { return [dict get $pairs $net] }
+    return $net
+}
+
+proc twins {pairs items} { lmap item $items { twin $pairs $item } }
+
+proc twinkeys {pairs levels} {
+    set out {}
+    dict for {net level} $levels { dict set out [twin $pairs $net] $level }
+    return $out
+}
+
+proc rowwidth {w l count {dummies 0}} {
+    set bone [expr {$w < 0.3 ? 0.03 : 0.0}]
+    set width [expr {2 * (0.34 + $bone) + ($count - 1) * (0.38 + 2 * $bone) + $count * $l}]
+    if {$dummies} { set width [expr {$width + 2 * (0.89 + $l)}] }
+    return $width
+}
+
+# A row in a band of the given width, against the band's tracks.
+proc brow {type x base band w l gates nets args} {
+    set wd [expr {max($w, 0.3)}]
+    set lift [expr {$band - $wd}]
+    set y [expr {$type eq "n" ? $base - $lift : $base + $lift}]
+    set dir [expr {$type eq "n" ? "down" : "up"}]
+    row $type $x $y $w $l $gates $nets -dir $dir -wband $wd -lift $lift {*}$args
+}
+
+proc centred {type base band w l gates nets args} {
+    set dummies [expr {[dict exists $args -dummies] ? [dict get $args -dummies] : 0}]
+    set x [expr {($::W - [rowwidth $w $l [llength $gates] $dummies]) / 2.0}]
+    brow $type $x $base $band $w $l $gates $nets {*}$args
+}
+
+# A row left of the middle and its mirror image; -twin holds options for the right one alone.
+proc mirrored {type x base band w l gates nets pairs args} {
+    set extra {}
+    if {[dict exists $args -twin]} {
+        set extra [dict get $args -twin]
+        dict unset args -twin
+    }
+    set dummies [expr {[dict exists $args -dummies] ? [dict get $args -dummies] : 0}]
+    set left [brow $type $x $base $band $w $l $gates $nets {*}$args]
+    set options {}
+    dict for {key value} $args {
+        switch -- $key {
+            -levels - -glevels { set value [twinkeys $pairs $value] }
+            -rail - -notracks - -nogtracks { set value [twins $pairs $value] }
+            -gpads { set value [lreverse $value] }
+            -railx { set value [list [mirror [lindex $value 1]] [mirror [lindex $value 0]]] }
+        }
+        lappend options $key $value
+    }
+    set x1 [mirror [expr {$x + [rowwidth $w $l [llength $gates] $dummies]}]]
+    set right [brow $type $x1 $base $band $w $l [lreverse [twins $pairs $gates]] [lreverse [twins $pairs $nets]] \
+               {*}$options {*}$extra]
+    return [list $left $right]
+}
+
+proc mhrun {pairs net layer y x0 x1} {
+    hrun $net $layer $y $x0 $x1
+    hrun [twin $pairs $net] $layer $y [mirror $x0] [mirror $x1]
+}
+
+proc mstack {pairs net x y low high} {
+    stack $net $x $y $low $high
+    stack [twin $pairs $net] [mirror $x] $y $low $high
+}
+
+# A net reaches the other side over a Metal4 bridge at low: a jog at xj from its track at y
+# up or down to the bridge, the bridge to its riser at xr, and on to a branch riser at xb
+# where one is given. The twin's bridge is the mirror image at high. Both jogs span both
+# bridge levels, so the two nets meet the same metal but for the bridges' height.
+proc crossover {pairs net y low high xj xr {xb {}}} {
+    set bottom [expr {min($y, $low)}]
+    set top [expr {max($y, $high)}]
+    foreach name [list $net [twin $pairs $net]] yb [list $low $high] side {0 1} {
+        set f [expr {$side ? "mirror" : "expr"}]
+        set j [$f $xj]
+        set r [$f $xr]
+        stack $name $j $y 2 3
+        vrun $name m3 $j $bottom $top
+        stack $name $j $yb 3 4
+        stack $name $r $yb 3 4
+        if {$xb eq ""} {
+            hrun $name m4 $yb $j $r
+        } else {
+            set b [$f $xb]
+            hrun $name m4 $yb $b $r
+            stack $name $b $yb 3 4
+        }
+    }
 }
 
 proc block_dbufs {y places} {
@@ -565,137 +689,162 @@ proc block_trimdac {y groups} {
     return $result
 }
 
-# Baseline of an n row facing up over a rail at y + 0.5, and of the p row facing it.
+# Baseline of an n row facing down onto a rail at y + 0.5, and of the p row facing up
+# across the shared gate levels.
 proc nbase {y band tracks} { expr {$y + 0.5 + $band + 0.3 + ($tracks - 1) * 0.41 + 0.545} }
 proc pbase {nbase levels} { expr {$nbase + 0.63 + 0.5 * ($levels - 1)} }
-proc joinx {net row y x} {
-    set xs [dict get $row sd,$net]
-    hrun $net m2 $y [expr {$x < [lindex $xs 0] ? [lindex $xs 0] : [lindex $xs end]}] $x
-}
+proc level {base k} { expr {$base + 0.315 + 0.5 * $k} }
 
-proc block_preamp {y xa} {
+# The outputs leave at xo and its mirror, down to the trim DAC and up to TL1.
+proc block_preamp {y xo} {
     global W
-    lassign [finger pa.in] win lin
+    set xc [expr {$W / 2.0}]
+    lassign [finger pa.in] wi li ni
     lassign [finger pa.tail] wt lt nt
-    lassign [finger pa.load] wl ll nl
-    set b1 [nbase $y $win 3]
-    set b2 [pbase $b1 4]
-    set a1 [row n $xa $b1 $win $lin {inp inn inn inp} {pa_n pa_tail pa_p pa_tail pa_n} -dir down -rail vss -dummies 1 \
-            -levels {pa_n 0 pa_tail 1 pa_p 2} -glevels {inp 0 inn 1} -railx [list 0 [expr {$W - 1.0}]]]
-    set t [row n [expr {$xa + 4.8}] $b1 $wt $lt [repeat vbn $nt] [alternate vss pa_tail $nt] -dir down -rail vss -dummies 1 \
-           -levels {pa_tail 1} -ntracks 3 -wband $win -glevels {vbn 0} -norail 1]
-    set xp [expr {$xa + 5.5}]
-    set a2 [row n $xa $b2 $win $lin {inn inp inp inn} {pa_p pa_tail pa_n pa_tail pa_p} -rail vss -dummies 1 \
-            -levels {pa_p 0 pa_tail 1 pa_n 2} -glevels {inn 1 inp 0} -railx [list 0 [expr {$xp - 0.5}]]]
-    set p [row p $xp $b2 $wl $ll {vss vss} {pa_n vdd pa_p} -rail vdd -levels {pa_p 0 pa_n 2} -ntracks 3 -wband $win \
-           -glevels {vss 0} -railx [list [expr {$xp - 0.2}] $W]]
+    lassign [finger pa.load] wl ll
+    set pairs {pa_p pa_n pa_n pa_p inp inn inn inp}
+    set band [expr {max($wi, $wt)}]
+    set b [nbase $y $band 3]
+    set pb [pbase $b 2]
+    set n [list -rail vss -norail 1 -levels {pa_p 0 pa_n 0 pa_tail 2}]
 
-    # tail and inputs
-    set ya [dict get $a1 track,pa_tail]
-    set yb [dict get $a2 track,pa_tail]
-    hrun pa_tail m2 $ya [expr {$xa + 0.29}] [lindex [dict get $t sd,pa_tail] 0]
-    hrun pa_tail m2 $yb [expr {$xa + 0.29}] [lindex [dict get $a2 sd,pa_tail] 0]
-    riser pa_tail m3 [expr {$xa + 0.29}] $ya $yb
-    foreach net {inp inn} x [list [expr {$xa + 0.7}] [expr {$xa + 1.11}]] {
-        set ya [dict get $a1 gtrack,$net]
-        set yb [dict get $a2 gtrack,$net]
-        hrun $net m2 $ya $x [lindex [dict get $a1 g,$net] 0]
-        hrun $net m2 $yb $x [lindex [dict get $a2 g,$net] 0]
-        riser $net m3 $x $ya $yb
-        stack $net $x $ya 3 4
-        dict set result $net [list $x $ya]
+    # input pair in the middle, tail either side
+    set half [expr {$ni / 2}]
+    set nets [concat pa_tail [repeat {pa_p pa_tail} $half] [repeat {pa_n pa_tail} $half]]
+    set in [centred n $b $band $wi $li [concat [repeat inn $ni] [repeat inp $ni]] $nets {*}$n -dummies 1 -glevels {inn 0 inp 0}]
+    set left [expr {$nt - $nt / 2}]
+    set x [expr {[dict get $in x0] - 0.5 - [rowwidth $wt $lt $left]}]
+    set tl [brow n $x $b $band $wt $lt [repeat vbn $left] [alternate vss pa_tail $left] {*}$n -glevels {vbn 0}]
+    set right [expr {$nt / 2}]
+    set tr [brow n [expr {[dict get $in x1] + 0.5}] $b $band $wt $lt [repeat vbn $right] [lreverse [alternate vss pa_tail $right]] \
+            {*}$n -glevels {vbn 0}]
+    rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
+    set loads [centred p $pb $wl $wl $ll {vss vss} {pa_p vdd pa_n} -rail vdd -norail 1 -levels {pa_p 0 pa_n 0} -glevels {vss 0}]
+    rail p 1.0 $W [dict get $loads rail]
+
+    # tail and bias
+    hrun pa_tail m2 [dict get $in track,pa_tail] [lindex [dict get $tl sd,pa_tail] 0] [lindex [dict get $tr sd,pa_tail] end]
+    set yv [level $b 0]
+    hrun vbn m2 $yv 2.5 [lindex [dict get $tl g,vbn] end]
+    hrun vbn m2 $yv [lindex [dict get $tr g,vbn] 0] [mirror 2.5]
+
+    # outputs
+    foreach row [list $in $loads] end {end 0} {
+        set yy [dict get $row track,pa_p]
+        mhrun $pairs pa_p m2 $yy $xo [lindex [dict get $row sd,pa_p] $end]
+        mstack $pairs pa_p $xo $yy 2 3
     }
 
-    # outputs, from the trim DAC below to TL1 above
-    foreach net {pa_p pa_n} x [list [expr {$xa + 3.3}] [expr {$xa + 3.71}]] {
-        foreach row [list $a1 $a2] {
-            joinx $net $row [dict get $row track,$net] $x
-            stack $net $x [dict get $row track,$net] 2 3
-        }
-        hrun $net m2 [dict get $p track,$net] [lindex [dict get $a2 sd,$net] end] [lindex [dict get $p sd,$net] 0]
-        dict set result $net $x
-    }
+    # load gates to vss on the middle line
+    set yg [dict get $loads gtrack,vss]
+    stack vss $xc $yg 2 3
+    vrun vss m3 $xc [expr {$y + 0.5}] $yg
+    stack vss $xc [expr {$y + 0.5}] 1 3
 
-    # load gates to vss
-    set x [expr {$xa + 4.2}]
-    set yg [dict get $p gtrack,vss]
-    hrun vss m2 $yg $x [lindex [dict get $p g,vss] 0]
-    vrun vss m3 $x $yg [dict get $a2 rail]
-    stack vss $x $yg 2 3
-    stack vss $x [dict get $a2 rail] 1 3
-    dict set result vbn [list [dict get $t gtrack,vbn] [dict get $t x0] [dict get $t x1]]
-    dict set result top [expr {[dict get $p rail] + 0.39}]
-    dict set result bottom $y
+    dict set result inn [list [expr {$xc - 1.0}] $yv]
+    dict set result inp [list [expr {$xc + 1.0}] $yv]
+    dict set result pa_p [list $xo [dict get $in track,pa_p]]
+    dict set result pa_n [list [mirror $xo] [dict get $in track,pa_n]]
+    dict set result vbn [list $yv]
+    dict set result top [expr {[dict get $loads rail] + 0.39}]
     return $result
 }
 
-proc block_tl1 {y} {
+# The inputs arrive at xi and its mirror. The cross-coupled pairs sit under the branch
+# risers at xb and its mirror.
+proc block_tl1 {y xi xb} {
     global W
+    set xc [expr {$W / 2.0}]
     lassign [finger tl1.in] wi li
     lassign [finger tl1.cross] wc lc
     lassign [finger tl1.clock] wk lk
     lassign [finger tl1.tail] wt lt nt
-    lassign [finger tl1.load] wl ll nl
+    lassign [finger tl1.load] wl ll
     lassign [finger tl1.reset] wr lr
+    set pairs {l1_p l1_n l1_n l1_p pa_p pa_n pa_n pa_p}
     set band [expr {max($wi, $wc, $wk, $wt)}]
-    set b [nbase $y $band 4]
-    set pb [pbase $b 3]
-    set common [list -dir down -rail vss -ntracks 4 -wband $band -norail 1]
-    set s1 [row n 5.4 $b $wi $li {pa_p pa_n pa_n pa_p} {l1_n tl1_s1 l1_p tl1_s1 l1_n} {*}$common \
-            -levels {l1_n 0 l1_p 1 tl1_s1 2} -glevels {pa_p 0 pa_n 1}]
-    set s3 [row n 8.5 $b $wk $lk {clk clkb} {tl1_s1 tl1_tail tl1_s2} {*}$common \
-            -levels {tl1_s1 2 tl1_tail 3 tl1_s2 2} -glevels {clk 0 clkb 1}]
-    set s2 [row n 10.3 $b $wc $lc {l1_p l1_n l1_n l1_p} {l1_n tl1_s2 l1_p tl1_s2 l1_n} {*}$common \
-            -levels {l1_n 0 l1_p 1 tl1_s2 2} -glevels {l1_p 0 l1_n 1}]
-    set s4 [row n 13.1 $b $wt $lt [repeat vbn $nt] [alternate vss tl1_tail $nt] {*}$common \
-            -levels {tl1_tail 3} -glevels {vbn 0}]
+    set b [nbase $y $band 5]
+    set pb [pbase $b 4]
+    # Level 1 stays empty to keep the outputs' track off the input pair's sources; TL2 and the
+    # regenerative latch keep the same gap around their outputs.
+    set n [list -rail vss -norail 1 -levels {l1_n 0 l1_p 0 tl1_s1 2 tl1_s2 3 tl1_tail 4}]
+
+    # n rows from the middle out: inputs, cross pair, clock switches, tail
+    set x [expr {$xc - 0.25 - [rowwidth $wi $li 2]}]
+    lassign [mirrored n $x $b $band $wi $li {pa_p pa_p} {tl1_s1 l1_n tl1_s1} $pairs {*}$n -glevels {pa_p 1}] inl inr
+    set x [expr {$xb - [rowwidth $wc $lc 2] / 2.0}]
+    lassign [mirrored n $x $b $band $wc $lc {l1_p l1_p} {tl1_s2 l1_n tl1_s2} $pairs {*}$n -glevels {l1_p 0}] crl crr
+    if {[dict get $crl x1] + 0.5 > [dict get $inl x0]} { error "tl1: cross pair at $xb runs into the inputs" }
+    set x [expr {[dict get $crl x0] - 0.5 - [rowwidth $wk $lk 2]}]
+    lassign [mirrored n $x $b $band $wk $lk {clk clkb} {tl1_s1 tl1_tail tl1_s2} $pairs {*}$n -glevels {clk 1 clkb 3}] kl kr
+    set half [expr {$nt / 2}]
+    set x [expr {[dict get $kl x0] - 0.5 - [rowwidth $wt $lt $half]}]
+    lassign [mirrored n $x $b $band $wt $lt [repeat vbn $half] [alternate vss tl1_tail $half] $pairs {*}$n -glevels {vbn 0}] tl tr
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
-    set pwell [list -rail vdd -ntracks 2 -wband $wl]
-    set m10 [row p 10.3 $pb $wr $lr {clkb} {l1_p l1_n} {*}$pwell -levels {l1_p 0 l1_n 1} -glevels {clkb 0} -norail 1]
-    set ld [row p 11.6 $pb $wl $ll {vss vss} {l1_p vdd l1_n} {*}$pwell -levels {l1_p 0 l1_n 1} -glevels {vss 0} \
-            -railx [list 10.0 $W]]
 
-    # n side joins
-    foreach {net level from to} {l1_n 0 s1 s2 l1_p 1 s1 s2 tl1_s1 2 s1 s3 tl1_s2 2 s3 s2 tl1_tail 3 s3 s4} {
-        set ra [set $from]
-        set rb [set $to]
-        hrun $net m2 [dict get $ra track,$net] [lindex [dict get $ra sd,$net] end] [lindex [dict get $rb sd,$net] 0]
+    # p rows: reset switch in the middle, loads either side
+    set pband [expr {max($wl, $wr)}]
+    set p [list -rail vdd -norail 1 -levels {l1_n 0 l1_p 0}]
+    set reset [centred p $pb $pband $wr $lr {clkb} {l1_n l1_p} {*}$p -glevels {clkb 0} -notracks {l1_n l1_p}]
+    set x [expr {[dict get $reset x0] - 0.5 - [rowwidth $wl $ll 1]}]
+    lassign [mirrored p $x $pb $pband $wl $ll {vss} {vdd l1_n} $pairs {*}$p -glevels {vss 1} -nogtracks {vss}] ldl ldr
+    rail p 1.0 $W [dict get $ldl rail]
+
+    # joins
+    mhrun $pairs l1_n m2 [dict get $inl track,l1_n] [lindex [dict get $crl sd,l1_n] 0] [lindex [dict get $inl sd,l1_n] 0]
+    mhrun $pairs l1_n m2 [dict get $reset track,l1_n] [lindex [dict get $ldl sd,l1_n] 0] [lindex [dict get $reset sd,l1_n] 0]
+    foreach net {tl1_s1 tl1_s2} {
+        hrun $net m2 [dict get $kl track,$net] [lindex [dict get $kl sd,$net] 0] [lindex [dict get $kr sd,$net] 0]
     }
-    foreach net {l1_p l1_n} { hrun $net m2 [dict get $m10 track,$net] [lindex [dict get $m10 sd,$net] 0] [lindex [dict get $ld sd,$net] end] }
+    hrun tl1_tail m2 [dict get $kl track,tl1_tail] [lindex [dict get $tl sd,tl1_tail] 0] [lindex [dict get $tr sd,tl1_tail] end]
 
-    # outputs over the cross pair
-    foreach net {l1_p l1_n} x {11.0 11.45} {
-        set yn [dict get $s2 track,$net]
-        set yg [dict get $s2 gtrack,$net]
-        set yp [dict get $m10 track,$net]
-        stack $net $x $yn 2 3
-        stack $net $x $yg 2 3
-        stack $net $x $yp 2 3
-        vrun $net m3 $x $yn $yp
-        dict set result $net [list $x $yp]
+    # Outputs rise on each side of the middle. The cross-coupled gates and the far side of TL2
+    # take the other output from a branch riser, which the slice joins to it between TL1 and
+    # TL2.
+    set xr [expr {$xc - 1.2}]
+    set yn [dict get $inl track,l1_n]
+    set yp [dict get $reset track,l1_n]
+    mhrun $pairs l1_n m2 $yp $xr [lindex [dict get $reset sd,l1_n] 0]
+    foreach net {l1_n l1_p} x [list $xr [mirror $xr]] {
+        foreach yy [list $yn $yp] { stack $net $x $yy 2 3 }
+        dict set result $net [list $x $yn]
     }
+    set yg [dict get $crl gtrack,l1_p]
+    mstack $pairs l1_p $xb $yg 2 3
+    dict set result branch,l1_p [list $xb $yg]
+    dict set result branch,l1_n [list [mirror $xb] $yg]
 
-    # clocks, bias and the load gates
-    set yk [dict get $m10 gtrack,clkb]
-    hrun clkb m2 $yk 9.6 [lindex [dict get $m10 g,clkb] 0]
-    hrun clkb m2 [dict get $s3 gtrack,clkb] 9.6 [lindex [dict get $s3 g,clkb] 0]
-    dict set result clkb [list 9.6 [dict get $s3 gtrack,clkb] $yk]
-    hrun clk m2 [dict get $s3 gtrack,clk] 8.7 [lindex [dict get $s3 g,clk] 0]
-    dict set result clk [list 8.7 [dict get $s3 gtrack,clk]]
-    dict set result vbn [list [dict get $s4 gtrack,vbn] [dict get $s4 x0] [dict get $s4 x1]]
-    set yg [dict get $ld gtrack,vss]
-    hrun vss m2 $yg [lindex [dict get $ld g,vss] end] 13.4
-    vrun vss m3 13.4 $yg [expr {$y + 0.5}]
-    stack vss 13.4 $yg 2 3
-    stack vss 13.4 [expr {$y + 0.5}] 1 3
-    dict set result pa_p [list 6.5 [dict get $s1 gtrack,pa_p]]
-    dict set result pa_n [list 6.91 [dict get $s1 gtrack,pa_n]]
-    dict set result top [expr {[dict get $ld rail] + 0.39}]
+    # load gates to vss on the middle line
+    set yv [dict get $ldl gtrack,vss]
+    hrun vss m2 $yv [lindex [dict get $ldl g,vss] 0] [lindex [dict get $ldr g,vss] 0]
+    stack vss $xc $yv 2 3
+    vrun vss m3 $xc [expr {$y + 0.5}] $yv
+    stack vss $xc [expr {$y + 0.5}] 1 3
+
+    # inputs, clocks and bias
+    set yi [dict get $inl gtrack,pa_p]
+    mhrun $pairs pa_p m2 $yi $xi [lindex [dict get $inl g,pa_p] 0]
+    mstack $pairs pa_p $xi $yi 2 3
+    set yk [dict get $reset gtrack,clkb]
+    hrun clkb m2 $yk 1.9 [mirror 1.9]
+    set yc [dict get $kl gtrack,clk]
+    mhrun {} clk m2 $yc 1.3 [lindex [dict get $kl g,clk] 0]
+    set yb [dict get $tl gtrack,vbn]
+    mhrun {} vbn m2 $yb 2.5 [lindex [dict get $tl g,vbn] end]
+
+    dict set result pa_p [list $xi $yi]
+    dict set result pa_n [list [mirror $xi] $yi]
+    dict set result clk [list $yc]
+    dict set result clkb [list $yk]
+    dict set result vbn [list $yb]
+    dict set result top [expr {[dict get $ldl rail] + 0.39}]
     return $result
 }
 
-proc block_tl2 {y} {
+# The far-side inputs of the neutralising fingers arrive on branch risers at xb and its mirror.
+proc block_tl2 {y xb} {
     global W
+    set xc [expr {$W / 2.0}]
     lassign [finger tl2.in] wi li
     lassign [finger tl2.cross] wc lc
     lassign [finger tl2.clock] wk lk
@@ -703,190 +852,252 @@ proc block_tl2 {y} {
     lassign [finger tl2.cap] wa la
     lassign [finger tl2.diode] wd ld
     lassign [finger tl2.pcross] wx lx
-    set band [expr {max($wi, $wc, $wk, $wt, $wa)}]
+    if {$wa != $wi || $la != $li} { error "tl2.cap shares the input rows, so it needs the size of a tl2.in finger" }
+    set pairs {l1_p l1_n l1_n l1_p l2_p l2_n l2_n l2_p}
+    set band [expr {max($wi, $wc, $wk, $wt)}]
     set b [nbase $y $band 5]
     set pb [pbase $b 4]
-    set common [list -dir down -rail vss -ntracks 5 -wband $band -norail 1]
-    set s5 [row n 5.0 $b $wa $la {l1_p} {l2_p l2_p} {*}$common -levels {l2_p 1} -glevels {l1_p 2}]
-    set s6 [row n 6.3 $b $wa $la {l1_n} {l2_n l2_n} {*}$common -levels {l2_n 0} -glevels {l1_n 3}]
-    set s3 [row n 7.6 $b $wk $lk {clkb clk clk clkb} {tl2_s1 tl2_tail tl2_s2 tl2_tail tl2_s1} {*}$common \
-            -levels {tl2_s1 2 tl2_tail 3 tl2_s2 4} -glevels {clkb 0 clk 1}]
-    set s1 [row n 10.4 $b $wi $li {l1_p l1_n l1_n l1_p} {l2_n tl2_s1 l2_p tl2_s1 l2_n} {*}$common \
-            -levels {l2_n 0 l2_p 1 tl2_s1 2} -glevels {l1_p 0 l1_n 1}]
-    set s2 [row n 13.0 $b $wc $lc {l2_p l2_n l2_n l2_p} {l2_n tl2_s2 l2_p tl2_s2 l2_n} {*}$common \
-            -levels {l2_n 0 l2_p 1 tl2_s2 4} -glevels {l2_p 0 l2_n 1}]
-    set s4 [row n 15.7 $b $wt $lt [repeat vbn $nt] [alternate vss tl2_tail $nt] {*}$common \
-            -levels {tl2_tail 3} -glevels {vbn 0}]
+    set n [list -rail vss -norail 1 -levels {l2_p 0 l2_n 0 tl2_s1 2 tl2_s2 3 tl2_tail 4}]
+
+    # n rows from the middle out: cross pair, inputs, the neutralising finger under the branch
+    # riser, clock switches, tail
+    set cross [centred n $b $band $wc $lc {l2_n l2_n l2_p l2_p} {tl2_s2 l2_p tl2_s2 l2_n tl2_s2} {*}$n -glevels {l2_n 1 l2_p 1}]
+    set x [expr {[dict get $cross x0] - 0.5 - [rowwidth $wi $li 2]}]
+    lassign [mirrored n $x $b $band $wi $li {l1_n l1_n} {tl2_s1 l2_p tl2_s1} $pairs {*}$n -glevels {l1_n 0}] inl inr
+    set x [expr {$xb - 0.34 - $la / 2.0}]
+    lassign [mirrored n $x $b $band $wa $la {l1_p} {l2_p l2_p} $pairs {*}$n -glevels {l1_p 0}] ntl ntr
+    if {[dict get $ntl x1] + 0.5 > [dict get $inl x0]} { error "tl2: neutralising finger at $xb runs into the inputs" }
+    set x [expr {[dict get $ntl x0] - 0.5 - [rowwidth $wk $lk 2]}]
+    lassign [mirrored n $x $b $band $wk $lk {clkb clk} {tl2_s1 tl2_tail tl2_s2} $pairs {*}$n -glevels {clkb 1 clk 2}] kl kr
+    set half [expr {$nt / 2}]
+    set x [expr {[dict get $kl x0] - 0.5 - [rowwidth $wt $lt $half]}]
+    lassign [mirrored n $x $b $band $wt $lt [repeat vbn $half] [alternate vss tl2_tail $half] $pairs {*}$n -glevels {vbn 0}] tl tr
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
-    set pwell [list -rail vdd -ntracks 2 -wband [expr {max($wd, $wx)}] -levels {l2_p 0 l2_n 1} -glevels {l2_p 1 l2_n 0}]
-    set p1 [row p 16.2 $pb $wd $ld {l2_p l2_n} {l2_p vdd l2_n} {*}$pwell -norail 1]
-    set p2 [row p 18.0 $pb $wx $lx {l2_n l2_p} {l2_p vdd l2_n} {*}$pwell -railx [list 15.9 $W]]
 
-    # n side joins
-    foreach {net from to} {l2_p s5 s1 l2_n s6 s1 tl2_s1 s3 s1 tl2_s2 s3 s2 tl2_tail s3 s4 l2_n s1 s2 l2_p s1 s2} {
-        set ra [set $from]
-        set rb [set $to]
-        set xa [lindex [dict get $ra sd,$net] end]
-        set xb [lindex [dict get $rb sd,$net] 0]
-        hrun $net m2 [dict get $ra track,$net] [expr {min($xa, $xb)}] [expr {max($xa, $xb)}]
-    }
-    foreach net {l2_p l2_n} {
-        hrun $net m2 [dict get $p1 track,$net] [lindex [dict get $p1 sd,$net] 0] [lindex [dict get $p2 sd,$net] end]
-        hrun $net m2 [dict get $p1 gtrack,$net] [lindex [dict get $p1 g,$net] 0] [lindex [dict get $p2 g,$net] end]
-    }
+    # p rows: cross pair, then the diodes, either side
+    set xo [expr {$xc - 3.0}]
+    set xj [expr {$xc - 0.9}]
+    set pband [expr {max($wd, $wx)}]
+    set p [list -rail vdd -norail 1 -levels {l2_p 0 l2_n 0}]
+    set x [expr {$xj - [rowwidth $wx $lx 2] / 2.0}]
+    lassign [mirrored p $x $pb $pband $wx $lx {l2_n l2_n} {vdd l2_p vdd} $pairs {*}$p -glevels {l2_n 1}] pcl pcr
+    set x [expr {[dict get $pcl x0] - 0.5 - [rowwidth $wd $ld 2]}]
+    lassign [mirrored p $x $pb $pband $wd $ld {l2_p l2_p} {vdd l2_p vdd} $pairs {*}$p -glevels {l2_p 0}] dl dr
+    rail p 1.0 $W [dict get $dl rail]
+    rect nwell [expr {[dict get $dl x0] - 0.31}] [expr {$pb - 0.31}] [expr {[dict get $dr x1] + 0.31}] [dict get $dl rail]
 
-    # inputs, on to the capacitors
-    foreach net {l1_p l1_n} x {11.0 11.45} cap [list $s5 $s6] {
-        set yc [dict get $cap gtrack,$net]
-        hrun $net m2 $yc [lindex [dict get $cap g,$net] 0] $x
-        stack $net $x [dict get $s1 gtrack,$net] 2 3
-        stack $net $x $yc 2 3
-        dict set result $net [list $x $yc]
+    # joins
+    mhrun $pairs l2_p m2 [dict get $cross track,l2_p] [lindex [dict get $ntl sd,l2_p] 0] [lindex [dict get $cross sd,l2_p] 0]
+    mhrun $pairs l2_p m2 [dict get $dl track,l2_p] $xo [lindex [dict get $pcl sd,l2_p] 0]
+    foreach net {tl2_s1 tl2_s2} {
+        hrun $net m2 [dict get $kl track,$net] [lindex [dict get $kl sd,$net] 0] [lindex [dict get $kr sd,$net] 0]
     }
+    hrun tl2_tail m2 [dict get $kl track,tl2_tail] [lindex [dict get $tl sd,tl2_tail] 0] [lindex [dict get $tr sd,tl2_tail] end]
 
-    # outputs over the cross pair
-    foreach net {l2_p l2_n} x {13.5 13.95} {
-        set yn [dict get $s2 track,$net]
-        set yp [dict get $p1 track,$net]
-        hrun $net m2 $yp $x [lindex [dict get $p1 sd,$net] 0]
-        hrun $net m2 [dict get $p1 gtrack,$net] $x [lindex [dict get $p1 g,$net] 0]
-        foreach yy [list $yn [dict get $s2 gtrack,$net] [dict get $p1 gtrack,$net] $yp] { stack $net $x $yy 2 3 }
+    # inputs: the near one from the riser by the middle, the far one from the branch
+    set yi [dict get $inl gtrack,l1_n]
+    set xl [expr {$xc - 1.2}]
+    mhrun $pairs l1_n m2 $yi [lindex [dict get $inl g,l1_n] 0] $xl
+    mstack $pairs l1_n $xl $yi 2 3
+    mstack $pairs l1_p $xb $yi 2 3
+    dict set result l1_n [list $xl $yi]
+    dict set result l1_p [list [mirror $xl] $yi]
+    dict set result branch,l1_p [list $xb $yi]
+    dict set result branch,l1_n [list [mirror $xb] $yi]
+
+    # Outputs rise clear of TL1's risers. The cross-coupled gates take the other output over a
+    # bridge across the p rows; its jog also feeds the p cross pair.
+    set yn [dict get $cross track,l2_p]
+    set yp [dict get $dl track,l2_p]
+    set yd [dict get $dl gtrack,l2_p]
+    mhrun $pairs l2_p m2 $yd [lindex [dict get $dl g,l2_p] 0] $xo
+    foreach net {l2_p l2_n} x [list $xo [mirror $xo]] {
+        foreach yy [list $yn $yd $yp] { stack $net $x $yy 2 3 }
         vrun $net m3 $x $yn $yp
         dict set result $net [list $x $yp]
     }
+    set yg [dict get $cross gtrack,l2_n]
+    set yc [dict get $pcl gtrack,l2_n]
+    crossover $pairs l2_n $yg [expr {$pb + 0.25}] [expr {$pb + 1.75}] $xj [mirror $xo]
+    mstack $pairs l2_n $xj $yc 2 3
 
     # clocks and bias
-    hrun clk m2 [dict get $s3 gtrack,clk] 8.7 [lindex [dict get $s3 g,clk] 0]
-    hrun clkb m2 [dict get $s3 gtrack,clkb] 9.6 [lindex [dict get $s3 g,clkb] 0]
-    dict set result clk [list 8.7 [dict get $s3 gtrack,clk]]
-    dict set result clkb [list 9.6 [dict get $s3 gtrack,clkb]]
-    dict set result vbn [list [dict get $s4 gtrack,vbn] [dict get $s4 x0] [dict get $s4 x1]]
-    dict set result top [expr {[dict get $p2 rail] + 0.39}]
+    set yk [dict get $kl gtrack,clkb]
+    mhrun {} clkb m2 $yk 1.9 [lindex [dict get $kl g,clkb] 0]
+    set yc [dict get $kl gtrack,clk]
+    mhrun {} clk m2 $yc 1.3 [lindex [dict get $kl g,clk] 0]
+    set yv [dict get $tl gtrack,vbn]
+    mhrun {} vbn m2 $yv 2.5 [lindex [dict get $tl g,vbn] end]
+    dict set result clk [list $yc]
+    dict set result clkb [list $yk]
+    dict set result vbn [list $yv]
+    dict set result top [expr {[dict get $dl rail] + 0.39}]
     return $result
 }
 
 proc block_regen {y} {
     global W
+    set xc [expr {$W / 2.0}]
     lassign [finger rg.clock] wk lk
     lassign [finger rg.in] wi li
     lassign [finger rg.pcross] wp lp
-    lassign [finger rg.ncross] wn ln nn
+    lassign [finger rg.ncross] wn ln
     lassign [finger rg.reset] wr lr
+    set pairs {l2_p l2_n l2_n l2_p rg_p rg_n rg_n rg_p rg_xn rg_xp rg_xp rg_xn}
     set band [expr {max($wn, $wr, 0.3)}]
-    set b [nbase $y $band 2]
+    set b [nbase $y $band 1]
     set pb [pbase $b 4]
-    set common [list -dir down -rail vss -ntracks 2 -wband $band -norail 1 -levels {rg_n 0 rg_p 1}]
-    if {$nn == 2} {
-        set n1 [row n 12.3 $b $wn $ln {rg_p rg_n rg_n rg_p} {rg_n vss rg_p vss rg_n} {*}$common -glevels {rg_p 0 rg_n 1}]
-    } else {
-        set n1 [row n 12.3 $b $wn $ln {rg_p rg_n} {rg_n vss rg_p} {*}$common -glevels {rg_p 0 rg_n 1}]
-    }
-    set n2 [row n 15.9 $b $wr $lr {clkb clkb} {rg_p vss rg_n} {*}$common -glevels {clkb 0}]
+    set n [list -rail vss -norail 1 -levels {rg_n 0 rg_p 0}]
+
+    # n rows: cross pair in the middle, reset switches outside
+    set nc [centred n $b $band $wn $ln {rg_p rg_p rg_n rg_n} {vss rg_n vss rg_p vss} {*}$n -glevels {rg_p 0 rg_n 0}]
+    set x [expr {[dict get $nc x0] - 0.5 - [rowwidth $wr $lr 1]}]
+    lassign [mirrored n $x $b $band $wr $lr {clkb} {vss rg_n} $pairs {*}$n -glevels {clkb 2}] rl rr
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
+
+    # p rows, each in its own well: input pair in the middle, cross loads, then the tail switches.
+    # Wells of different nets are kept 1.1 um apart.
     set pband [expr {max($wk, $wi, $wp)}]
-    set pc [row p 10.3 $pb $wp $lp {rg_p} {rg_n rg_xn} -rail rg_xn -ntracks 3 -wband $pband -levels {rg_n 1} -glevels {rg_p 1}]
-    set pi [row p 13.1 $pb $wi $li {l2_n l2_p l2_p l2_n} {rg_xp rg_tail rg_xn rg_tail rg_xp} -rail rg_tail -ntracks 3 -wband $pband \
-            -levels {rg_xn 0 rg_xp 1} -glevels {l2_p 1 l2_n 0}]
-    set pd [row p 17.3 $pb $wp $lp {rg_n} {rg_p rg_xp} -rail rg_xp -ntracks 3 -wband $pband -levels {rg_p 2} -glevels {rg_n 1}]
-    set pa [row p 19.8 $pb $wk $lk {clkb clkb} {vdd rg_tail vdd} -rail vdd -ntracks 3 -wband $pband -levels {rg_tail 0} -glevels {clkb 1} \
-            -railx [list 19.5 $W]]
+    set p [list -ntracks 5 -levels {rg_xn 0 rg_xp 0 rg_n 2 rg_p 2 rg_tail 4}]
+    set in [centred p $pb $pband $wi $li {l2_p l2_p l2_n l2_n} {rg_tail rg_xn rg_tail rg_xp rg_tail} {*}$p -rail rg_tail \
+            -glevels {l2_p 0 l2_n 0}]
+    set x [expr {[dict get $in x0] - 1.72 - [rowwidth $wp $lp 1]}]
+    lassign [mirrored p $x $pb $pband $wp $lp {rg_p} {rg_n rg_xn} $pairs {*}$p -rail rg_xn -glevels {rg_p 2}] pl pr
+    set x [expr {[dict get $pl x0] - 1.72 - [rowwidth $wk $lk 1]}]
+    lassign [mirrored p $x $pb $pband $wk $lk {clkb} {vdd rg_tail} $pairs {*}$p -rail vdd -glevels {clkb 1} \
+             -twin [list -railx [list [expr {[mirror $x] - [rowwidth $wk $lk 1] - 0.3}] $W]]] kl kr
 
-    # n side
-    hrun rg_p m2 [dict get $n1 track,rg_p] 12.35 [lindex [dict get $n2 sd,rg_p] 0]
-    hrun rg_n m2 [dict get $n1 track,rg_n] 11.9 [lindex [dict get $n2 sd,rg_n] end]
-    hrun rg_p m2 [dict get $n1 gtrack,rg_p] 12.35 [lindex [dict get $n1 g,rg_p] 0]
-    hrun rg_n m2 [dict get $n1 gtrack,rg_n] [lindex [dict get $n1 g,rg_n] end] 15.7
+    # joins; the sources of the cross loads also tie their wells
+    mhrun $pairs rg_n m2 [dict get $nc track,rg_n] [lindex [dict get $rl sd,rg_n] 0] [lindex [dict get $nc sd,rg_n] 0]
+    set yx [dict get $in track,rg_xn]
+    set xs [lindex [dict get $pl regions] 1]
+    via1 $xs $yx
+    via1 [mirror $xs] $yx
+    mhrun $pairs rg_xn m2 $yx $xs [lindex [dict get $in sd,rg_xn] 0]
+    set xr [expr {$xc - 1.0}]
+    mhrun $pairs rg_n m2 [dict get $pl track,rg_n] [lindex [dict get $pl sd,rg_n] 0] $xr
+    set yt [dict get $kl track,rg_tail]
+    hrun rg_tail m2 $yt [lindex [dict get $kl sd,rg_tail] 0] [lindex [dict get $kr sd,rg_tail] 0]
+    via1 $xc $yt
 
-    # The cross-coupled loads sit either side of the input pair, so each output rises on both sides.
-    hrun rg_p m2 [dict get $pc gtrack,rg_p] [lindex [dict get $pc g,rg_p] 0] 12.35
-    hrun rg_n m2 [dict get $pc track,rg_n] [lindex [dict get $pc sd,rg_n] 0] 11.9
-    hrun rg_n m2 [dict get $pd gtrack,rg_n] 15.7 [lindex [dict get $pd g,rg_n] 0]
-    hrun rg_p m2 [dict get $pd track,rg_p] 16.15 [lindex [dict get $pd sd,rg_p] 0]
-    foreach {net x ends} [list rg_n 11.9 [list [dict get $n1 track,rg_n] [dict get $pc track,rg_n]] \
-                               rg_p 16.15 [list [dict get $n1 track,rg_p] [dict get $pd track,rg_p]]] {
-        riser $net m3 $x {*}$ends
+    # outputs on risers beside the middle, clear of the inputs; the cross-coupled gates take
+    # the other output over a bridge, whose jog rises on to the p cross pair
+    set yn [dict get $nc track,rg_n]
+    set yp [dict get $pl track,rg_n]
+    foreach net {rg_n rg_p} x [list $xr [mirror $xr]] {
+        foreach yy [list $yn $yp] { stack $net $x $yy 2 3 }
+        vrun $net m3 $x $yn $yp
+        dict set result $net [list $x $yp]
     }
-    foreach {net x ys} [list rg_p 12.35 [list [dict get $n1 track,rg_p] [dict get $n1 gtrack,rg_p] [dict get $pc gtrack,rg_p]] \
-                             rg_n 15.7 [list [dict get $n1 track,rg_n] [dict get $n1 gtrack,rg_n] [dict get $pd gtrack,rg_n]]] {
-        foreach yy $ys { stack $net $x $yy 2 3 }
-        vrun $net m3 $x [lindex $ys 0] [lindex $ys end]
-        dict set result $net [list $x [lindex $ys end]]
+    set yg [dict get $nc gtrack,rg_p]
+    set xj [expr {$xc - 2.0}]
+    mhrun $pairs rg_p m2 $yg $xj [lindex [dict get $nc g,rg_p] 0]
+    set yc [dict get $pl gtrack,rg_p]
+    crossover $pairs rg_p $yg [expr {$yg - 0.7}] [expr {$yg + 0.7}] $xj [mirror $xr]
+    mhrun $pairs rg_p m2 $yc [lindex [dict get $pl g,rg_p] 0] $xj
+    foreach net {rg_p rg_n} x [list $xj [mirror $xj]] {
+        vrun $net m3 $x $yg [expr {$yg + 0.7}]
+        stack $net $x $yc 2 3
     }
+    set xi [expr {$xc - 3.0}]
+    set yi [dict get $in gtrack,l2_p]
+    mhrun $pairs l2_p m2 $yi $xi [lindex [dict get $in g,l2_p] 0]
+    mstack $pairs l2_p $xi $yi 2 3
+    dict set result l2_p [list $xi $yi]
+    dict set result l2_n [list [mirror $xi] $yi]
 
-    # wells tied to their sources
-    foreach {net x yt row} [list rg_xn 11.2 [dict get $pi track,rg_xn] $pc rg_tail 15.2 [dict get $pa track,rg_tail] $pi \
-                                 rg_xp 17.2 [dict get $pi track,rg_xp] $pd] {
-        stack $net $x [dict get $row rail] 1 3
-        vrun $net m3 $x $yt [dict get $row rail]
-        stack $net $x $yt 2 3
-    }
-    hrun rg_xn m2 [dict get $pi track,rg_xn] 11.2 [lindex [dict get $pi sd,rg_xn] 0]
-    hrun rg_tail m2 [dict get $pa track,rg_tail] 15.2 [lindex [dict get $pa sd,rg_tail] 0]
-    hrun rg_xp m2 [dict get $pi track,rg_xp] [lindex [dict get $pi sd,rg_xp] 0] 17.2
-
-    # inputs and the reset clock
-    foreach net {l2_p l2_n} x {13.5 13.95} {
-        hrun $net m2 [dict get $pi gtrack,$net] $x [lindex [dict get $pi g,$net] 0]
-        stack $net $x [dict get $pi gtrack,$net] 2 3
-        dict set result $net [list $x [dict get $pi gtrack,$net]]
-    }
-    hrun clkb m2 [dict get $n2 gtrack,clkb] [lindex [dict get $n2 g,clkb] 0] 18.5
-    hrun clkb m2 [dict get $pa gtrack,clkb] 18.5 [lindex [dict get $pa g,clkb] end]
-    dict set result clkb [list 18.5 [dict get $n2 gtrack,clkb] [dict get $pa gtrack,clkb]]
-    dict set result top [expr {[dict get $pa rail] + 0.39}]
+    # clock and the left tail switch's supply
+    set yk [dict get $rl gtrack,clkb]
+    mhrun {} clkb m2 $yk 1.9 [lindex [dict get $rl g,clkb] 0]
+    set ys [dict get $kl rail]
+    set xv [lindex [dict get $kl regions] 0]
+    mstack {} vdd $xv $ys 1 4
+    hrun vdd m4 $ys $xv [mirror $xv]
+    dict set result clkb [list $yk]
+    dict set result top [expr {$ys + 0.39}]
     return $result
 }
-
-proc block_srlatch {y} {
+# The inputs arrive from below at xn (rg_n) and xp (rg_p). The input side is mirrored like
+# the chain below it; the keepers sit to the right.
+proc block_srlatch {y xn xp} {
     global W
+    set xc [expr {$W / 2.0}]
     lassign [finger sr.nin] wni lni
     lassign [finger sr.pin] wpi lpi
     lassign [finger sr.ndown] wnd lnd
     lassign [finger sr.pup] wpu lpu
     lassign [finger sr.nkeep] wnk lnk
     lassign [finger sr.pkeep] wpk lpk
+    set pairs {rg_p rg_n rg_n rg_p sr_sb sr_rb sr_rb sr_sb dout doutb doutb dout}
+    # Both outputs run to the keepers on the right, so each has its own level on both sides.
+    set levels {sr_rb 0 sr_sb 0 dout 1 doutb 2}
     set band [expr {max($wni, $wnd, $wnk, 0.3)}]
-    set b [nbase $y $band 4]
-    set pb [pbase $b 4]
-    set levels {sr_sb 0 sr_rb 1 dout 2 doutb 3}
-    set common [list -dir down -rail vss -ntracks 4 -wband $band -norail 1 -levels $levels]
-    set na [row n 12.1 $b $wni $lni {rg_p rg_n} {sr_sb vss sr_rb} {*}$common -glevels {rg_p 0 rg_n 1}]
-    set nb [row n 13.7 $b $wnd $lnd {rg_n rg_p} {dout vss doutb} {*}$common -glevels {rg_p 0 rg_n 1}]
-    set nk [row n 16.3 $b $wnk $lnk {doutb dout} {dout vss doutb} {*}$common -glevels {doutb 2 dout 3}]
+    set b [nbase $y $band 3]
+    set pb [pbase $b 5]
+
+    # n rows: input inverter and pull-down either side, keepers on the right
+    set n [list -rail vss -norail 1 -levels $levels]
+    set x [expr {$xc - 0.25 - [rowwidth $wnd $lnd 1]}]
+    lassign [mirrored n $x $b $band $wnd $lnd {rg_n} {vss dout} $pairs {*}$n -glevels {rg_n 0} -twin [list -levels $levels]] ndl ndr
+    set x [expr {[dict get $ndl x0] - 0.5 - [rowwidth $wni $lni 1]}]
+    lassign [mirrored n $x $b $band $wni $lni {rg_n} {sr_rb vss} $pairs {*}$n -glevels {rg_n 0} -twin [list -levels $levels]] nil nir
+    set xk [expr {$xc + 3.0}]
+    set nk [brow n $xk $b $band $wnk $lnk {doutb dout} {dout vss doutb} {*}$n -glevels {doutb 4 dout 3}]
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
+
+    # p rows in the same columns
     set pband [expr {max($wpi, $wpu, $wpk, 0.3)}]
-    set pwell [list -rail vdd -ntracks 4 -wband $pband -levels $levels -norail 1]
-    set pa [row p 12.1 $pb $wpi $lpi {rg_p rg_n} {sr_sb vdd sr_rb} {*}$pwell -glevels {rg_p 3 rg_n 2}]
-    set pp [row p 13.7 $pb $wpu $lpu {sr_sb sr_rb} {dout vdd doutb} {*}$pwell -glevels {sr_sb 0 sr_rb 1}]
-    set pk [row p 16.3 $pb $wpk $lpk {doutb dout} {dout vdd doutb} {*}$pwell -glevels {doutb 1 dout 0}]
-    rail p 11.8 $W [dict get $pk rail]
+    set p [list -rail vdd -norail 1 -levels $levels]
+    lassign [mirrored p [dict get $ndl x0] $pb $pband $wpu $lpu {sr_sb} {vdd dout} $pairs {*}$p -glevels {sr_sb 3} \
+             -twin [list -glevels {sr_rb 2} -levels $levels]] pul pur
+    lassign [mirrored p [dict get $nil x0] $pb $pband $wpi $lpi {rg_n} {sr_rb vdd} $pairs {*}$p -glevels {rg_n 4} \
+             -twin [list -levels $levels]] pil pir
+    set pk [brow p $xk $pb $pband $wpk $lpk {doutb dout} {dout vdd doutb} {*}$p -glevels {doutb 0 dout 1}]
+    rail p 1.0 $W [dict get $pk rail]
+    rect nwell [expr {[dict get $pil x0] - 0.31}] [expr {$pb - 0.31}] [expr {[dict get $pk x1] + 0.31}] [dict get $pk rail]
 
-    # inputs, shared by the inverters and the pull-downs
-    hrun rg_p m2 [dict get $na gtrack,rg_p] 12.35 [lindex [dict get $nb g,rg_p] 0]
-    hrun rg_n m2 [dict get $na gtrack,rg_n] [lindex [dict get $na g,rg_n] 0] 15.7
-    stack rg_p 12.35 [dict get $na gtrack,rg_p] 2 3
-    stack rg_n 15.7 [dict get $na gtrack,rg_n] 2 3
+    # inputs
+    set yi [dict get $nil gtrack,rg_n]
+    set xs [concat $xn [dict get $nil g,rg_n] [dict get $ndl g,rg_n]]
+    mhrun $pairs rg_n m2 $yi [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    mstack $pairs rg_n $xn $yi 2 3
+    dict set result rg_n [list $xn $yi]
+    dict set result rg_p [list $xp $yi]
 
-    # internal nets and outputs, each on one riser
-    foreach {net x gates rows} [list sr_sb 13.5 $pp [list $na $pa] sr_rb 13.91 $pp [list $na $pa] \
-                                     dout 15.25 $nk [list $nb $nk $pp $pk] doutb 18.4 $nk [list $nb $nk $pp $pk]] {
-        set ys {}
-        foreach row $rows {
-            set yy [dict get $row track,$net]
-            set xs [dict get $row sd,$net]
-            hrun $net m2 $yy [expr {min($x, [lindex $xs 0])}] [expr {max($x, [lindex $xs end])}]
-            if {$yy ni $ys} { lappend ys $yy }
-        }
-        set yg [dict get $gates gtrack,$net]
-        hrun $net m2 $yg $x [lindex [dict get $gates g,$net] 0]
-        lappend ys $yg
-        foreach yy $ys { stack $net $x $yy 2 3 }
-        set ys [lsort -real $ys]
-        vrun $net m3 $x [lindex $ys 0] [lindex $ys end]
-        dict set result $net [list $x [lindex $ys end]]
+    # inverted inputs to the pull-ups of the other side
+    set yn [dict get $nil track,sr_rb]
+    set yp [dict get $pil track,sr_rb]
+    foreach net {sr_rb sr_sb} row [list $nil $nir] prow [list $pil $pir] pull [list $pur $pul] {
+        set x [lindex [dict get $row sd,$net] 0]
+        set yg [dict get $pull gtrack,$net]
+        foreach yy [list $yn $yp $yg] { stack $net $x $yy 2 3 }
+        vrun $net m3 $x $yn $yp
+        hrun $net m2 $yg $x [lindex [dict get $pull g,$net] 0]
     }
-    dict set result rg_p [list 12.35 [dict get $na gtrack,rg_p]]
-    dict set result rg_n [list 15.7 [dict get $na gtrack,rg_n]]
+
+    # outputs, each on a riser over its own pull-down, joined to the keepers
+    foreach net {dout doutb} nrow [list $ndl $ndr] prow [list $pul $pur] {
+        set x [lindex [dict get $nrow sd,$net] 0]
+        set ya [dict get $nrow track,$net]
+        set yb [dict get $prow track,$net]
+        foreach row [list $nk $pk] other [list $nrow $prow] {
+            set yy [dict get $other track,$net]
+            hrun $net m2 $yy $x [lindex [dict get $row sd,$net] 0]
+        }
+        foreach yy [list $ya $yb] { stack $net $x $yy 2 3 }
+        vrun $net m3 $x $ya $yb
+        dict set result $net [list $x $yb]
+    }
+    foreach net {dout doutb} {
+        set x [lindex [dict get $nk g,$net] 0]
+        set ya [dict get $ndl track,dout]
+        if {$net eq "doutb"} { set ya [dict get $ndr track,doutb] }
+        hrun $net m2 $ya [lindex [dict get $nk sd,$net] 0] $x
+        set yg [dict get $nk gtrack,$net]
+        stack $net $x $ya 2 3
+        stack $net $x $yg 2 3
+        vrun $net m3 $x $ya $yg
+    }
     dict set result top [expr {[dict get $pk rail] + 0.39}]
     return $result
 }
