@@ -50,8 +50,11 @@ cellname rename (UNNAMED) humtri_slice
 # itself would go on and exit 0.
 if {[catch {
     # BLOCKS
-    # The preamplifier's outputs run straight from the trim DAC to TL1 at xo and its mirror.
+    # The preamplifier's outputs run straight from the trim DAC to TL1 at xo and its mirror,
+    # and TL1's branch risers rise to TL2 at xb and its mirror.
     set xo 8.2
+    set xb [expr {$W / 2.0 - 3.9}]
+    set gap 2.6
     set groups [dac_groups 1.65]
     set places {cal 1.2}
     dict for {bit group} $groups { dict set places t$bit [expr {[lindex $group 2] - 1.18}] }
@@ -59,8 +62,8 @@ if {[catch {
     set m [block_inmux [expr {[dict get $d top] + 0.3}]]
     set dac [block_trimdac [expr {[dict get $m top] + 0.3}] $groups]
     set pa [block_preamp [expr {[dict get $dac top] + 0.3}] $xo]
-    set tl1 [block_tl1 [expr {[dict get $pa top] + 0.3}] $xo [expr {$W / 2.0 - 3.9}]]
-    set tl2 [block_tl2 [expr {[dict get $tl1 top] + 1.71}] [lindex [dict get $tl1 branch,l1_p] 0]]
+    set tl1 [block_tl1 [expr {[dict get $pa top] + 0.3}] $xo $xb]
+    set tl2 [block_tl2 [expr {[dict get $tl1 top] - 0.39 + $gap - 0.5}] $xb]
     set rg [block_regen [expr {[dict get $tl2 top] + 0.3}]]
     set sr [block_srlatch [expr {[dict get $rg top] + 0.3}] [lindex [dict get $rg rg_n] 0] [lindex [dict get $rg rg_p] 0]]
     set H [expr {[dict get $sr top] + 1.8}]
@@ -123,11 +126,11 @@ if {[catch {
 
     # LATCH CHAIN
     # Each output of TL1 meets its branch riser on a Metal2 bridge between TL1's vdd rail and
-    # TL2's vss rail. Both rails carry a Metal2 shield 0.8 um from the nearer bridge, so that
-    # the two bridges, 1 um apart, see the same neighbours.
+    # TL2's vss rail, gap apart. Both rails carry a Metal2 shield 0.8 um from the nearer
+    # bridge, so that the two bridges, 1 um apart, see the same neighbours.
     set ya [expr {[dict get $tl1 top] - 0.39}]
-    set yb [expr {$ya + 2.6}]
-    set xs [expr {[lindex [dict get $tl1 branch,l1_p] 0] - 0.3}]
+    set yb [expr {$ya + $gap}]
+    set xs [expr {$xb - 0.3}]
     foreach net {vdd vss} yy [list $ya $yb] {
         hrun $net m2 $yy $xs [mirror $xs]
         foreach x [list $xs [mirror $xs]] { via1 $x $yy h h }

@@ -385,7 +385,7 @@ proc rowwidth {w l count {dummies 0}} {
 }
 
 # A row in a band of the given width, against the band's tracks.
-proc brow {type x base band w l gates nets args} {
+proc bandrow {type x base band w l gates nets args} {
     set wd [expr {max($w, 0.3)}]
     set lift [expr {$band - $wd}]
     set y [expr {$type eq "n" ? $base - $lift : $base + $lift}]
@@ -396,7 +396,7 @@ proc brow {type x base band w l gates nets args} {
 proc centred {type base band w l gates nets args} {
     set dummies [expr {[dict exists $args -dummies] ? [dict get $args -dummies] : 0}]
     set x [expr {($::W - [rowwidth $w $l [llength $gates] $dummies]) / 2.0}]
-    brow $type $x $base $band $w $l $gates $nets {*}$args
+    bandrow $type $x $base $band $w $l $gates $nets {*}$args
 }
 
 # A row left of the middle and its mirror image; -twin holds options for the right one alone.
@@ -407,7 +407,7 @@ proc mirrored {type x base band w l gates nets pairs args} {
         dict unset args -twin
     }
     set dummies [expr {[dict exists $args -dummies] ? [dict get $args -dummies] : 0}]
-    set left [brow $type $x $base $band $w $l $gates $nets {*}$args]
+    set left [bandrow $type $x $base $band $w $l $gates $nets {*}$args]
     set options {}
     dict for {key value} $args {
         switch -- $key {
@@ -419,7 +419,7 @@ proc mirrored {type x base band w l gates nets pairs args} {
         lappend options $key $value
     }
     set x1 [mirror [expr {$x + [rowwidth $w $l [llength $gates] $dummies]}]]
-    set right [brow $type $x1 $base $band $w $l [lreverse [twins $pairs $gates]] [lreverse [twins $pairs $nets]] \
+    set right [bandrow $type $x1 $base $band $w $l [lreverse [twins $pairs $gates]] [lreverse [twins $pairs $nets]] \
                {*}$options {*}$extra]
     return [list $left $right]
 }
@@ -714,9 +714,9 @@ proc block_preamp {y xo} {
     set in [centred n $b $band $wi $li [concat [repeat inn $ni] [repeat inp $ni]] $nets {*}$n -dummies 1 -glevels {inn 0 inp 0}]
     set left [expr {$nt - $nt / 2}]
     set x [expr {[dict get $in x0] - 0.5 - [rowwidth $wt $lt $left]}]
-    set tl [brow n $x $b $band $wt $lt [repeat vbn $left] [alternate vss pa_tail $left] {*}$n -glevels {vbn 0}]
+    set tl [bandrow n $x $b $band $wt $lt [repeat vbn $left] [alternate vss pa_tail $left] {*}$n -glevels {vbn 0}]
     set right [expr {$nt / 2}]
-    set tr [brow n [expr {[dict get $in x1] + 0.5}] $b $band $wt $lt [repeat vbn $right] [lreverse [alternate vss pa_tail $right]] \
+    set tr [bandrow n [expr {[dict get $in x1] + 0.5}] $b $band $wt $lt [repeat vbn $right] [lreverse [alternate vss pa_tail $right]] \
             {*}$n -glevels {vbn 0}]
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
     set loads [centred p $pb $wl $wl $ll {vss vss} {pa_p vdd pa_n} -rail vdd -norail 1 -levels {pa_p 0 pa_n 0} -glevels {vss 0}]
@@ -854,6 +854,7 @@ proc block_tl2 {y xb} {
     lassign [finger tl2.pcross] wx lx
     if {$wa != $wi || $la != $li} { error "tl2.cap shares the input rows, so it needs the size of a tl2.in finger" }
     set pairs {l1_p l1_n l1_n l1_p l2_p l2_n l2_n l2_p}
+    set xo [expr {$xc - 3.0}]
     set band [expr {max($wi, $wc, $wk, $wt)}]
     set b [nbase $y $band 5]
     set pb [pbase $b 4]
@@ -875,7 +876,6 @@ proc block_tl2 {y xb} {
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
 
     # p rows: cross pair, then the diodes, either side
-    set xo [expr {$xc - 3.0}]
     set xj [expr {$xc - 0.9}]
     set pband [expr {max($wd, $wx)}]
     set p [list -rail vdd -norail 1 -levels {l2_p 0 l2_n 0}]
@@ -905,8 +905,12 @@ proc block_tl2 {y xb} {
     dict set result branch,l1_p [list $xb $yi]
     dict set result branch,l1_n [list [mirror $xb] $yi]
 
-    # Outputs rise clear of TL1's risers. The cross-coupled gates take the other output over a
-    # bridge across the p rows; its jog also feeds the p cross pair.
+    # The outputs rise 0.9 um from TL1's branch risers and 1.8 um from its main ones, so each
+    # l1 net couples more to the l2 net of its own side (0.28 fF) than to the other (0.21 fF),
+    # over-neutralising TL2's kickback onto TL1. The other sign leaves TL1 a memory of the last
+    # decision; 0.04 fF that way fails the alternating 1 mV chain bench at typ.
+    # The cross-coupled gates take the other output over a bridge across the p rows, whose
+    # jog also feeds the p cross pair.
     set yn [dict get $cross track,l2_p]
     set yp [dict get $dl track,l2_p]
     set yd [dict get $dl gtrack,l2_p]
@@ -995,10 +999,7 @@ proc block_regen {y} {
     set yc [dict get $pl gtrack,rg_p]
     crossover $pairs rg_p $yg [expr {$yg - 0.7}] [expr {$yg + 0.7}] $xj [mirror $xr]
     mhrun $pairs rg_p m2 $yc [lindex [dict get $pl g,rg_p] 0] $xj
-    foreach net {rg_p rg_n} x [list $xj [mirror $xj]] {
-        vrun $net m3 $x $yg [expr {$yg + 0.7}]
-        stack $net $x $yc 2 3
-    }
+    mstack $pairs rg_p $xj $yc 2 3
     set xi [expr {$xc - 3.0}]
     set yi [dict get $in gtrack,l2_p]
     mhrun $pairs l2_p m2 $yi $xi [lindex [dict get $in g,l2_p] 0]
@@ -1017,8 +1018,9 @@ proc block_regen {y} {
     dict set result top [expr {$ys + 0.39}]
     return $result
 }
-# The inputs arrive from below at xn (rg_n) and xp (rg_p). The input side is mirrored like
-# the chain below it; the keepers sit to the right.
+
+# The inputs arrive from below at xn (rg_n) and xp (rg_p). The latch is mirrored like the
+# chain below it, with the keepers in the middle.
 proc block_srlatch {y xn xp} {
     global W
     set xc [expr {$W / 2.0}]
@@ -1029,32 +1031,29 @@ proc block_srlatch {y xn xp} {
     lassign [finger sr.nkeep] wnk lnk
     lassign [finger sr.pkeep] wpk lpk
     set pairs {rg_p rg_n rg_n rg_p sr_sb sr_rb sr_rb sr_sb dout doutb doutb dout}
-    # Both outputs run to the keepers on the right, so each has its own level on both sides.
-    set levels {sr_rb 0 sr_sb 0 dout 1 doutb 2}
+    set levels {sr_rb 0 sr_sb 0 dout 0 doutb 0}
     set band [expr {max($wni, $wnd, $wnk, 0.3)}]
-    set b [nbase $y $band 3]
+    set b [nbase $y $band 1]
     set pb [pbase $b 5]
 
-    # n rows: input inverter and pull-down either side, keepers on the right
+    # n rows: keepers in the middle, then each side's pull-down and input inverter
     set n [list -rail vss -norail 1 -levels $levels]
-    set x [expr {$xc - 0.25 - [rowwidth $wnd $lnd 1]}]
-    lassign [mirrored n $x $b $band $wnd $lnd {rg_n} {vss dout} $pairs {*}$n -glevels {rg_n 0} -twin [list -levels $levels]] ndl ndr
-    set x [expr {[dict get $ndl x0] - 0.5 - [rowwidth $wni $lni 1]}]
-    lassign [mirrored n $x $b $band $wni $lni {rg_n} {sr_rb vss} $pairs {*}$n -glevels {rg_n 0} -twin [list -levels $levels]] nil nir
-    set xk [expr {$xc + 3.0}]
-    set nk [brow n $xk $b $band $wnk $lnk {doutb dout} {dout vss doutb} {*}$n -glevels {doutb 4 dout 3}]
+    set nk [centred n $b $band $wnk $lnk {doutb dout} {dout vss doutb} {*}$n -gpads {4 3}]
+    set x [expr {[dict get $nk x0] - 0.5 - [rowwidth $wnd $lnd 1]}]
+    lassign [mirrored n $x $b $band $wnd $lnd {rg_n} {vss dout} $pairs {*}$n -glevels {rg_n 0}] ndl ndr
+    set x [expr {$x - 0.5 - [rowwidth $wni $lni 1]}]
+    lassign [mirrored n $x $b $band $wni $lni {rg_n} {sr_rb vss} $pairs {*}$n -glevels {rg_n 0}] nil nir
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
 
     # p rows in the same columns
     set pband [expr {max($wpi, $wpu, $wpk, 0.3)}]
     set p [list -rail vdd -norail 1 -levels $levels]
+    set pk [centred p $pb $pband $wpk $lpk {doutb dout} {dout vdd doutb} {*}$p -gpads {0 1}]
     lassign [mirrored p [dict get $ndl x0] $pb $pband $wpu $lpu {sr_sb} {vdd dout} $pairs {*}$p -glevels {sr_sb 3} \
-             -twin [list -glevels {sr_rb 2} -levels $levels]] pul pur
-    lassign [mirrored p [dict get $nil x0] $pb $pband $wpi $lpi {rg_n} {sr_rb vdd} $pairs {*}$p -glevels {rg_n 4} \
-             -twin [list -levels $levels]] pil pir
-    set pk [brow p $xk $pb $pband $wpk $lpk {doutb dout} {dout vdd doutb} {*}$p -glevels {doutb 0 dout 1}]
+             -twin {-glevels {sr_rb 2}}] pul pur
+    lassign [mirrored p [dict get $nil x0] $pb $pband $wpi $lpi {rg_n} {sr_rb vdd} $pairs {*}$p -glevels {rg_n 4}] pil pir
     rail p 1.0 $W [dict get $pk rail]
-    rect nwell [expr {[dict get $pil x0] - 0.31}] [expr {$pb - 0.31}] [expr {[dict get $pk x1] + 0.31}] [dict get $pk rail]
+    rect nwell [expr {[dict get $pil x0] - 0.31}] [expr {$pb - 0.31}] [expr {[dict get $pir x1] + 0.31}] [dict get $pk rail]
 
     # inputs
     set yi [dict get $nil gtrack,rg_n]
@@ -1064,39 +1063,21 @@ proc block_srlatch {y xn xp} {
     dict set result rg_n [list $xn $yi]
     dict set result rg_p [list $xp $yi]
 
-    # inverted inputs to the pull-ups of the other side
+    # Each output and inverted input rises over its own drains. The inverted inputs cross to
+    # the pull-ups of the other side, and the outputs to the keepers' gates, on two levels.
     set yn [dict get $nil track,sr_rb]
     set yp [dict get $pil track,sr_rb]
-    foreach net {sr_rb sr_sb} row [list $nil $nir] prow [list $pil $pir] pull [list $pur $pul] {
+    foreach {net row gates} [list sr_rb $nil $pur sr_sb $nir $pul dout $ndl $nk doutb $ndr $nk] {
         set x [lindex [dict get $row sd,$net] 0]
-        set yg [dict get $pull gtrack,$net]
+        set yg [dict get $gates gtrack,$net]
+        if {$net in {dout doutb}} {
+            hrun $net m2 $yn $x [lindex [dict get $nk sd,$net] 0]
+            hrun $net m2 $yp $x [lindex [dict get $pk sd,$net] 0]
+        }
         foreach yy [list $yn $yp $yg] { stack $net $x $yy 2 3 }
         vrun $net m3 $x $yn $yp
-        hrun $net m2 $yg $x [lindex [dict get $pull g,$net] 0]
-    }
-
-    # outputs, each on a riser over its own pull-down, joined to the keepers
-    foreach net {dout doutb} nrow [list $ndl $ndr] prow [list $pul $pur] {
-        set x [lindex [dict get $nrow sd,$net] 0]
-        set ya [dict get $nrow track,$net]
-        set yb [dict get $prow track,$net]
-        foreach row [list $nk $pk] other [list $nrow $prow] {
-            set yy [dict get $other track,$net]
-            hrun $net m2 $yy $x [lindex [dict get $row sd,$net] 0]
-        }
-        foreach yy [list $ya $yb] { stack $net $x $yy 2 3 }
-        vrun $net m3 $x $ya $yb
-        dict set result $net [list $x $yb]
-    }
-    foreach net {dout doutb} {
-        set x [lindex [dict get $nk g,$net] 0]
-        set ya [dict get $ndl track,dout]
-        if {$net eq "doutb"} { set ya [dict get $ndr track,doutb] }
-        hrun $net m2 $ya [lindex [dict get $nk sd,$net] 0] $x
-        set yg [dict get $nk gtrack,$net]
-        stack $net $x $ya 2 3
-        stack $net $x $yg 2 3
-        vrun $net m3 $x $ya $yg
+        hrun $net m2 $yg $x [lindex [dict get $gates g,$net] 0]
+        dict set result $net [list $x $yp]
     }
     dict set result top [expr {[dict get $pk rail] + 0.39}]
     return $result

@@ -37,7 +37,8 @@ vt0 trim0 0 0
 
 * INPUT
 * Sample k sees tap 8 plus an overdrive that changes sign every cycle, set 0.6 ns before its edge:
-* 10 samples at 1 mV, then 4 at 50 mV, after one at -50 mV. The offset at code 16 is under 0.2 mV.
+* 10 samples at 1 mV, then 4 at 50 mV, after one at -50 mV. At code 16 the threshold lies half a trim
+* step (about 0.75 mV) below the tap, so a -1 mV sample is only about 0.25 mV beyond it.
 bstim stim 0 v = v(tap8) + v(delta)
 rvin stim vin 50
 vdelta delta 0 pwl(
