@@ -16,7 +16,7 @@ The triode PMOS loads with their gates at vss vary about two times in resistance
 Trim step drift with a plain mirror
 -----------------------------------
 
-The step is 1.19 mV at slow and 1.82 mV at fast, and the slow-corner range is +-18.6 mV, as the design review predicted for a unit mirrored from ibias alone. It waits for the gm-tracking trim unit.
+The step was 1.19 mV at slow and 1.82 mV at fast, and the slow-corner range +-18.6 mV, as the design review predicted for a unit mirrored from ibias alone. The gm-tracking unit now holds it at 1.40 to 1.57 mV at every corner and tap 1, 8 and 15 (see "Trim range lost to the replica's own offset").
 
 TL1 did not regenerate at the fast corner
 -----------------------------------------
@@ -87,3 +87,13 @@ clkb rising after clk fell
 --------------------------
 
 In the first clock tree clkb reached a slice 8 to 20 ps after clk had fallen, so TL1's reset was still on after its pair stopped tracking. Both phases now come from matched chains with a cross-coupled pair between them, and the quarter drivers' PMOS is 2.2 times their NMOS, so clkb rises 3.7 to 7.3 ps before clk falls at every corner. The tree still draws 3.39 mA at typ against 1.8 mA, because the slices' gates and the wire estimates alone take 1.10 mA.
+
+Trim range lost to the replica's own offset
+-------------------------------------------
+
+The first gm-tracking unit drove its replica pair from taps 7 and 8, one LSB apart. Its nominal step was 1.40 to 1.56 mV, but the replica's own offset (about 3.8 mV against 18.75 mV) spread I_u by 18% from draw to draw. In selfcal at slow the step ran from 0.83 to 1.96 mV, and one of 30 draws, with 17.9 mV of offset, ended at code 0, so trim_in_range was missed. The lower preamplifier gain had also widened the offset before trim to 17.9 to 19.7 mV, from 12.2 mV in the first cut. The replica now sees taps 7 and 9, so its offset counts half as much, and the vbt diode has 35 units instead of 18. The same 30 draws give steps of 1.13 to 1.73 mV, 3 codes of margin at worst and 1.67 mV of residual offset.
+
+Extracted slice late at slow
+----------------------------
+
+The first drawing of the slice decided every sample high in the chain bench. clk and clkb coupled about three times more to l1_p than to l1_n, l1, l2 and rg carried 4 to 7 fF between their two sides, and the two-finger rows hung one output on both outer diffusions. The layout is now mirrored about its middle line, and typ and fast pass extracted (254 and 301 ps of capture margin against 311 and 325 on the schematic). At slow 5 of 14 decisions are still late. They are the -1 mV samples, which at trim code 16 lie only 0.25 mV beyond the threshold because code 16 sits half a step below the tap. Adding ground capacitance to the schematic at slow shows that TL2 and the regen stop resolving them once l1, l2 and rg carry about 1.5 fF each, while the drawn nets carry 5.8 to 6.7 fF. The layout alone cannot close this. It needs more drive in TL2 and the regen, or a chain bench that sets its overdrive from the slice's own threshold.

@@ -8,79 +8,130 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
  vin ───┼──► mux_k ─► preamp ─► TL1 ─► TL2 ─► regen ─► SR ─► dout_k ──► humtri_cal ─► therm, code
         │    (cal)     ▲ trim DAC_k (5 b)                                │
  clk ─► clock tree ─► clk, clkb to 15 slices, clkout to the logic       │
- ibias ─► bias (tails, trim unit)            trim_k, cal ◄─────────────┘ (clk_cal)
+ ibias ─► bias (tails, gm-tracking trim unit) trim_k, cal ◄────────────┘ (clk_cal)
 ```
 
 ## Results
 
-The first cut is all transistors on the schematic with estimated wire loads. Nothing is drawn yet, so every figure below comes from the schematic, and rows that the specification sets on the extracted slice are judged on the schematic until the slice is drawn.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit aefbbaa; the layout was mirrored afterwards in 4d26431, whose own `signoff run signoff/humtri_slice.toml` in a fresh clone also ended SIGNOFF PASS). The macro decks simulate the schematic slice with estimated wire loads, because the extracted slice still misses the chain bench at slow (see `signoff/pending`). Rows that the specification sets on the extracted slice are therefore judged on the schematic here.
 
-| row | limit | figure | where | status |
-| --- | --- | --- | --- | --- |
-| ramp_typ: worst code error of the ramp and steps | at most 1 LSB | 0.525 LSB | typ | met |
-| ramp: the same at every corner | at most 1 LSB | 0.546 LSB (typ 0.525, fast 0.524) | slow | met on the schematic; the slice is not extracted yet |
-| recovery: wrong decisions after a full-scale step, 9.4 mV overdrive | 0 | 42 of 60 (typ 35, fast 27) | slow | missed, open |
-| power at 1 GS/s | at most 14 mW | 11.34 mW (fast, not judged: 14.52 mW) | typ | met |
-| residual_offset, 30 mismatch runs of one slice | at most 4.7 mV | 1.20 mV | slow | met on the schematic |
-| trim_in_range, the same runs | at least 1 code | 4 codes | slow | met on the schematic |
-| offset_before_trim, the same runs (reported only) | none | 12.16 mV, mean step 0.94 to 1.38 mV | slow | measured |
-| cal_time, threshold_agreement, dnl, enob | | not measured: the model is not built | | open |
-| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured: the logic bench and flow are not built | | open |
+| row | limit | figure | corner | netlist | status |
+| --- | --- | --- | --- | --- | --- |
+| ramp_typ | at most 1 LSB | 0.083 LSB | typ | schematic slice | met |
+| ramp | at most 1 LSB | 0.096 LSB (typ 0.083, fast 0.084) | slow | schematic slice | met on the schematic |
+| recovery | 0 wrong of 60 | 0 (lead 496 to 501 ps, worst tap 3.10 mV off) | slow | schematic slice | met on the schematic |
+| power | at most 14 mW | 11.55 mW (slow 9.05, fast 14.59, not judged) | typ | schematic slice | met |
+| residual_offset, 30 draws | at most 4.7 mV | 1.67 mV | slow | schematic slice | met on the schematic |
+| trim_in_range, 30 draws | at least 1 code | 3 codes | slow | schematic slice | met on the schematic |
+| offset_before_trim, 30 draws | reported only | 0.38 to 17.9 mV | slow | schematic slice | measured |
+| slice_threshold | within 18.75 mV | -0.995 to 0.003 mV (1 mV steps of its ramp) | typ, slow, fast | extracted slice (4d26431) | met |
+| slice DRC and LVS | zero errors, match | zero, match; 26.00 x 81.17 um, 287 fF of wiring | | drawn slice (4d26431) | met |
+| ramp_mismatch (project) | at most 1 LSB | 0.117 LSB, 2 draws | typ | schematic slice | met |
+| chain_decisions (project) | 0 | 0 at typ, slow and fast | all | schematic slice | met |
+| capture_margin (project) | at least 100 ps | 131 ps | slow | schematic slice | met |
+| cal_time, threshold_agreement, dnl, enob | | not measured: the model is not built | | | open |
+| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured: the logic bench and flow are not built | | | open |
 
-Every figure comes from the schematic with estimated wire loads, from `signoff run signoff/humtri.toml` in the fresh-clone run of .ci/run on 2026-12-24 (40.5 min on 8 cores). That run ended SIGNOFF FAIL on the recovery row alone, which was then added to `signoff/pending`. It was not run again after that change. The calibration in the convert bench finished 147.9 ns into the run (clk_cal at 495 MHz), and the first scored samples after it decode correctly at typ. Within the ramp at typ, 7 of 71 samples read one code low, each within 0.15 LSB of a tap.
+The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbours differ and a crossed trim bus shows:
 
-![codes against input at typ](doc/convert_typ.png)
+| draw | codes |
+| --- | --- |
+| 1 | 18 7 13 18 18 22 19 25 2 19 10 11 15 9 10 |
+| 2 | 17 14 9 5 12 13 13 26 28 27 4 16 20 13 20 |
+
+The trim step of the gm-tracking unit is 1.44 to 1.53, 1.40 to 1.56 and 1.49 to 1.55 mV at taps 1, 8 and 15 at typ, slow and fast (trim DAC bench, schematic). The slice step bench at slow (`make bench-step CORNER=slow`) resolves every step from both ends of the range with leads of 0.35 to 0.9 ns. The chain bench in the CI run gives dout valid 387 ps after the slices' rising edge at slow for 50 mV (budget 350 ps, open) and 558 ps for 1 mV.
+
+That CI run took 2663 s (44.4 min) on 8 cores, over the 30 minutes aimed at. The convert decks took about 28 CPU minutes a corner and the recovery deck 32, and two of the six macro decks could only start after selfcal had freed its cores.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
+![codes against input at typ](doc/convert_typ.png)
+
+![the drawn slice](doc/slice_layout.png)
+
 ## Running it
 
-Two commands do all the set-up on a fresh machine of this project's kind (with xschem, ngspice, Icarus Verilog, `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT`):
+Two commands do all the set-up on a fresh machine of this project's kind (with xschem, ngspice, Icarus Verilog, Magic, `signoff` and the IHP SG13G2 PDK under `$PDK_ROOT`):
 
 ```
 bash scripts/setup.sh && make convert    # calibrate and convert a ramp at typ, then plot doc/convert_typ.png
 bash scripts/setup.sh && make test       # the project's own tests
 ```
 
-`make convert` builds the netlists and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`.
+`make convert` builds the netlists, the slice layout and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`.
 
-Block benches run one corner at a time, for example `make bench-preamp CORNER=slow`. The benches are listed in `signoff/humtri.toml`.
+Block benches run one corner at a time, for example `make bench-step CORNER=slow`. The benches are listed in `signoff/humtri.toml`. `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges that the three sign-off corners leave out, and the recovery bench at typ and fast (outside CI). `make layout` draws the slice and writes its LVS schematic, and `make layout-plot` redraws its picture.
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the machine, not part of this repository). It judges every row of the locked limits in `signoff/humtri.limits.toml` at the corners given there. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is the state of this first cut.
+The project needs the `signoff` command (installed on the machine, not part of this repository). It judges every row of the locked limits at the corners given there, in two configurations: `signoff/humtri.toml` (kind models: the macro, the calibration and the project's own rows) and `signoff/humtri_slice.toml` (kind analog: DRC, LVS and the threshold of the extracted slice alone). Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+The project's own rows in `signoff/humtri.toml`:
+
+| row | bench | limit |
+| --- | --- | --- |
+| ramp_mismatch | convert with the kit's mismatch, two fixed seeds at typ | code error at most 1 LSB |
+| chain_decisions | one slice at tap 8, 1 mV and 50 mV overdrives of alternating sign | no wrong or late decision, every corner |
+| capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for 1 mV, at slow |
+
+One planted circuit fault is a `[[fault]]` of that configuration: `tests/faults/srlatch_pulldown_gate.patch` gates the output latch's q pull-down from the wrong regen output, which capture_margin catches at slow. The planted layout fault of `signoff/humtri_slice.toml`, `tests/faults/tl1_input_length.patch`, draws TL1's input pair with the cross pair's 0.13 um length, which LVS catches.
 
 ## Benches
 
 | bench | what it runs | CPU time, one corner |
 | --- | --- | --- |
-| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), full-scale steps to every tap +-9.4 mV from both ends, supply current over the ramp; 349.9 ns simulated, scored from 5 ns after cal_done | 34 to 40 min (typ 38.6, slow 34, fast 38.5, in the run above, three at once) |
-| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-30 mV to 0.06 mV, calibration by the logic, threshold after trim | about 80 s a run at slow, 30 runs in 8.5 min on 5 cores |
-| ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, chain, clktree, slice | block benches, outside CI | 1.2 to 9.5 s each at typ (`make bench-NAME`, run on 2026-12-24) |
+| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 229.9 ns simulated, scored from 5 ns after cal_done | 28 min at typ (run of 2026-12-25, schematic) |
+| convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | about the same a sample |
+| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 278.9 ns simulated | 32 min at slow (run of 2026-12-25, schematic) |
+| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-30 mV to 0.06 mV, calibration by the logic, threshold after trim | 55 CPU min for 30 runs at slow, 8.8 min on 8 cores |
+| chain | one slice at tap 8 on its own ladder, 1 mV and 50 mV overdrives of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
+| step | one slice at tap 8, steps from both ends of the range with leads of 0.35 to 0.9 ns | under 1 min |
+| kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
+| ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree, slice | block benches, outside CI | seconds each |
 
-The selfcal bench runs two decks with one netlist and one seed. The logic sits in the first, because a d_cosim instance runs one transient only, and the bisections in the second. The preamplifier's output offset at the first point of each deck must agree within 20 uV, which shows that both decks saw the same draw. The convert bench places each overdrive level on the simulated tap of its own run (the stimulus follows the ladder's end voltages), and scores codes against the taps averaged over that run.
+The recovery bench calibrates the macro and then steps to every tap +-9.4 mV from both ends of the range. It prints the wrong decisions, the step's lead before the slices' sampling edge and the worst deviation of any tap from its rest value at a sampling instant, with the rest values taken while the input waits before the steps. The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns, so a level leads its sample by 0.1 ns plus the clock tree's delay.
 
-The whole CI run took 2432 s (40.5 min) on the 8-core machine of this session, over the 30 minutes aimed at, because each convert corner takes 34 to 40 CPU minutes against the 20 planned.
+The selfcal bench runs two decks with one netlist and one seed. The logic sits in the first, because a d_cosim instance runs one transient only, and the bisections in the second. The preamplifier's output offset at the first point of each deck must agree within 20 uV, which shows that both decks saw the same draw.
+
+## Crossings
+
+`make crossings CROSSING_FLAGS=--schematic` ran every block bench at the slow corner and at three crossings on 2026-12-25, on the schematic slice: ff_low (ff, 1.08 V, 125 C, bcs passives), ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 125 C, wcs passives). All 56 runs finished. No block stopped working. The figures that bear on rows and budgets:
+
+| figure | slow | ff_low | ss_bcs | ff_wcs |
+| --- | --- | --- | --- | --- |
+| step: wrong of 12, leads 0.35 to 0.9 ns | 0 | 0 | 0 | 0 |
+| kick: wrong of 4 / worst tap 8 deviation (mV) | 0 / 2.34 | 0 / 1.85 | 0 / 1.83 | 0 / 2.99 |
+| chain: late decisions / capture margin (ps) | 0 / 157 | 0 / 368 | 0 / 158 | 0 / 342 |
+| trim step at taps 1, 8, 15 (mV) | 1.57, 1.49, 1.41 | 1.39, 1.36, 1.32 | 1.56, 1.48, 1.41 | 1.50, 1.46, 1.44 |
+| trim range at tap 8 (mV) | 23.3 | 21.1 | 23.2 | 22.8 |
+| preamplifier gain / bandwidth (GHz) | 2.24 / 3.02 | 1.39 / 4.72 | 2.24 / 3.02 | 1.13 / 6.36 |
+| clock tree skew (ps) / worst edge (ps) / current (mA) | 0.29 / 38.0 / 2.93 | 0.24 / 30.3 / 3.19 | 0.29 / 38.0 / 2.93 | 0.19 / 23.4 / 4.04 |
+| slice threshold at code 16 (mV, found on a ramp of 1 mV a cycle) | 0.00 | 0.00 | 0.00 | 0.00 |
+
+The clock tree figures of slow, ff_low and ss_bcs come from a second run of that bench alone, because the first kept only its summary line. The kick bench's deviation is over the ladder's 2 mV budget at slow and ff_wcs, which stands in `signoff/pending`. `make crossings-recovery` (the recovery bench at typ and fast) was not run.
 
 ## Notes on the tools
 
 - A d_cosim instance of Icarus runs one analysis only. A second `tran` in one session, or an `op` before the `tran`, leaves the logic dead, so every deck with the logic runs a single transient and quits.
 - ngspice in batch mode runs the deck's dot analyses again after a `.control` block, so decks that analyse from `.control` end it with `quit`.
-- The Icarus shim reports an error whenever ngspice rolls its analog step back behind an event that it has already passed on. With a 1 ps tick, the slow-corner convert run printed 246 such lines (largest 3.7 ps). The logic is simulated with a 10 ps tick, which holds every rollback seen inside one tick.
+- In a `.control` block, `>` in a `let` is taken as an output redirection; the decks compare with `gt`.
+- The Icarus shim reports an error whenever ngspice rolls its analog step back behind an event that it has already passed on. The logic is simulated with a 10 ps tick, which holds every rollback seen inside one tick.
 - Icarus under d_cosim hangs on a port wider than 32 bits, so the logic's output vector leaves the wrapper in four slices.
+- Magic exits 0 after an error in a script, so the layout script catches errors and exits 1 itself.
 
 ## Layout of the repository
 
 | folder | contents |
 | --- | --- |
-| cells | xschem schematics and symbols of the leaf cells; cells/desc holds the size lists that some are typed out from |
+| cells | xschem schematics and symbols of the leaf cells; the ladder and the clock tree are typed out by scripts/gen_ladder.tcl and scripts/gen_clktree.tcl |
 | spice | the slice and the macro, SPICE above the leaf cells (the macro is typed out by scripts/gen_adc.tcl) |
+| layout | the Magic script of the slice and the writer of its LVS schematic |
 | rtl | the calibration engine humtri_cal and its d_cosim wrapper |
-| benches | the convert deck, its stimulus, the logic hookup and the block benches |
-| scripts | generators, the selfcal bench, the scoring of the convert bench, setup and plot |
-| signoff | the configuration, the locked limits and the pending list |
-| tests | the project's own tests (Tcl and Icarus) and their cases |
-| doc | design review table, design failures |
+| benches | the macro decks, their stimulus (typed out by scripts/gen_stimulus.tcl), the logic hookup, the block benches and the crossings configuration |
+| scripts | generators, the selfcal bench, the scoring of the macro decks, the kit-rule script, setup and plots |
+| signoff | the configurations, the locked limits and the pending list |
+| tests | the project's own tests (Tcl and Icarus), their cases and the planted faults |
+| doc | design review table, design failures, plots |
 
 ## Ports of the macro
 
