@@ -23,7 +23,7 @@ append text ".subckt humtri_adc vin vrefp vrefn ibias clk cal [join $trims] [joi
 
 append text "* SHARED BLOCKS\n"
 append text "xladder vrefp vrefn [join $taps] vss humtri_ladder\n"
-# The trim unit's replica pair sits on taps 7 and 8, one LSB apart in the middle of the ladder.
+# The trim unit's replica pair sits on taps 7 and 9, two LSB apart in the middle of the ladder.
 append text "xbias ibias vbn vbt vdd vss tap7 tap9 humtri_bias\n"
 append text "xclock clk [join $clks] [join $clkbs] vdd vss humtri_clktree\n"
 

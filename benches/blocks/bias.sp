@@ -4,7 +4,7 @@ humtri_bias block bench
 vsup vdd 0 {vdd}
 
 * REFERENCES
-* The replica pair takes taps 7 and 8 of the macro's own ladder.
+* The replica pair takes taps 7 and 9 of the macro's own ladder.
 vrp refp 0 {vrefp}
 rrp refp vrefp 10
 vrn refn 0 {vrefn}

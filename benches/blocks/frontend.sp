@@ -8,7 +8,7 @@ vsup vdd 0 {vdd}
 ib 0 ibias 20u
 rb ibias 0 1meg
 cb ibias 0 1p
-* The trim unit's replica pair on the nominal voltages of taps 7 and 8
+* The trim unit's replica pair on the nominal voltages of taps 7 and 9
 vtapa tapa 0 {vrefn+7*(vrefp-vrefn)/16}
 vtapb tapb 0 {vrefn+9*(vrefp-vrefn)/16}
 xbias ibias vbn vbt vdd 0 tapa tapb humtri_bias
