@@ -39,7 +39,7 @@ The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbou
 | 1 | 18 7 13 18 18 22 19 25 2 19 10 11 15 9 10 |
 | 2 | 17 14 9 5 12 13 13 26 28 27 4 16 20 13 20 |
 
-The trim step of the gm-tracking unit at taps 1, 8 and 15 is 1.43 to 1.52 mV at typ, 1.41 to 1.57 mV at slow and 1.44 to 1.49 mV at fast (trim DAC bench, schematic, 2026-12-25). The slice step bench at slow (`make bench-step CORNER=slow`) resolves every step from both ends of the range with leads of 0.35 to 0.9 ns, in the crossings run below. The chain bench in the CI run gives dout valid 387 ps after the slices' rising edge at slow for 50 mV (budget 350 ps, open) and 558 ps for 1 mV.
+The trim step of the gm-tracking unit at taps 1, 8 and 15 is 1.43 to 1.52 mV at typ, 1.41 to 1.57 mV at slow and 1.44 to 1.49 mV at fast (trim DAC bench, schematic, 2026-12-25). These rows were added after the CI run above and were checked with `signoff sim` at typ, slow and fast, where all nine are met. The slice step bench at slow (`make bench-step CORNER=slow`) resolves every step from both ends of the range with leads of 0.35 to 0.9 ns, in the crossings run below. The chain bench in the CI run gives dout valid 387 ps after the slices' rising edge at slow for 50 mV (budget 350 ps, open) and 558 ps for 1 mV.
 
 That CI run took 2663 s (44.4 min) on 8 cores, over the 30 minutes aimed at. The convert decks took about 28 CPU minutes a corner and the recovery deck 32, and two of the six macro decks could only start after selfcal had freed its cores.
 
@@ -71,6 +71,7 @@ The project's own rows in `signoff/humtri.toml`:
 | row | bench | limit |
 | --- | --- | --- |
 | ramp_mismatch | convert with the kit's mismatch, two fixed seeds at typ | code error at most 1 LSB |
+| trim_step_tap1, _tap8, _tap15 | trim DAC with the gm-tracking unit on the macro's ladder, code 16 to 15 | 1.3 to 1.7 mV, every corner |
 | chain_decisions | one slice at tap 8, 1 mV and 50 mV overdrives of alternating sign | no wrong or late decision, every corner |
 | capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for 1 mV, at slow |
 
