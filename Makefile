@@ -11,9 +11,9 @@ GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_
   spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean crossings crossings-recovery layout
+.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted
 
-all: netlists cosim generated layout
+all: netlists cosim generated layout extracted
 
 include mk/logic.mk
 
@@ -34,6 +34,12 @@ layout: netlists
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/humtri_slice.tcl </dev/null
 	tclsh layout/lvs_netlist.tcl
+
+# The macro decks simulate Magic's extraction with its parallel fingers merged (scripts/merge_devices.tcl),
+# which signoff/humtri.toml names as the slice's extracted netlist.
+extracted: layout
+	signoff extract signoff/humtri_slice.toml humtri_slice
+	tclsh scripts/merge_devices.tcl build/extracted/humtri_slice.spice build/extracted/humtri_slice_merged.spice
 
 layout-plot: layout
 	klayout -zz -r scripts/plot_layout.py -rd gds=build/layout/humtri_slice.gds -rd png=doc/slice_layout.png
@@ -59,36 +65,34 @@ test: cosim
 convert: all
 	signoff sim $(SIGNOFF_CONFIG) convert --corner typ
 	gnuplot -e "samples='build/signoff/humtri.sim.convert/spec/convert/typ/convert_samples.txt'; \
-	  output='doc/convert_typ.png'; title_text='convert bench, typ, schematic with estimated wire loads'" scripts/plot_convert.gp
+	  output='doc/convert_typ.png'; title_text='convert bench, typ, extracted slice'" scripts/plot_convert.gp
 
 clean:
 	rm -rf build
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, and the recovery bench
-# at typ and fast, outside CI. Results go to build/crossings/results.txt, one line a run. A bench's
-# corners run one after another, because each run empties the bench's folder. CROSSING_FLAGS=--schematic
-# runs them on the schematic slice.
+# at typ and fast, outside CI. Results go to build/crossings/results.txt, one line a run. Each run has
+# its own folder under build/crossings, so runs can go side by side with each other and with other
+# benches. CROSSING_FLAGS=--schematic runs them on the schematic slice.
 CROSSING_BENCHES := ladder inmux preamp trimdac bias frontend tl1 tl2 regen chain step kick clktree slice
 CROSSING_CORNERS := slow ff_low ss_bcs ff_wcs
 CROSSINGS := benches/crossings/crossings.toml
 
-crossings: netlists cosim
+crossings: netlists cosim extracted
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@for bench in $(CROSSING_BENCHES); do echo $$bench; done | \
-	  xargs -P 4 -n 1 sh -c 'for corner in $(CROSSING_CORNERS); do \
-	    signoff sim $(CROSSINGS) $$0 --corner $$corner $(CROSSING_FLAGS) >build/crossings/$$0.$$corner.log 2>&1; \
-	    echo "exit $$?: $$(head -n 1 build/crossings/$$0.$$corner.log)" >>build/crossings/results.txt; \
-	    cp build/signoff/crossings.sim.$$0/spec/$$0/$$corner/run.log build/crossings/$$0.$$corner.run.log 2>/dev/null; done'
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P 4 -n 2 sh -c 'signoff sim $(CROSSINGS) $$0 --corner $$1 -j 1 $(CROSSING_FLAGS) --out build/crossings/$$0.$$1 \
+	    >build/crossings/$$0.$$1.log 2>&1; echo "exit $$?: $$(head -n 1 build/crossings/$$0.$$1.log)" >>build/crossings/results.txt'
 	sort build/crossings/results.txt
 
-crossings-recovery: netlists cosim
+crossings-recovery: netlists cosim extracted
 	@mkdir -p build/crossings
 	@for corner in typ fast; do echo $$corner; done | \
-	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 $(CROSSING_FLAGS) >build/crossings/recovery.$$0.log 2>&1; \
-	    echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)"'
+	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 -j 1 $(CROSSING_FLAGS) --out build/crossings/recovery.$$0 \
+	    >build/crossings/recovery.$$0.log 2>&1; echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)"'
 
 # BLOCK BENCHES
-# make bench-preamp CORNER=slow prints what the block bench measures at one corner.
-bench-%: netlists
+# make bench-preamp CORNER=slow prints what the block bench measures at one corner, on the extracted slice.
+bench-%: netlists extracted
 	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)

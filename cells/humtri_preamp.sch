@@ -9,9 +9,12 @@ short L for gm/Id near
 weak inversion} -440 75 0 0 0.2 0.2 {}
 T {four fingers share the drains
 to cut output capacitance} 190 75 0 0 0.2 0.2 {}
-T {triode load near 1.3 kohm: keeps a full-scale
-swing near 0.25 V at slow, so the outputs
-recover within half a period after a step} -440 -125 0 0 0.2 0.2 {}
+T {triode load, 1.8 um: low enough in resistance
+that the drawn outputs (11 fF of wiring each)
+recover from a 290 mV step at tap 1 within
+the 0.55 ns lead at slow; 1.6 um did not,
+and 2.0 um left too little gain for the
+1 mV capture margin} -440 -125 0 0 0.2 0.2 {}
 T {15 tail units of 10 uA} 90 205 0 0 0.2 0.2 {}
 N -480 -220 -100 -220 {}
 N -100 -220 100 -220 {}
@@ -52,8 +55,8 @@ N 0 250 10 250 {}
 N -480 220 -40 220 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 60 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 1 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 -110 0 0 {name=M3 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -110 0 1 {name=M4 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -110 0 0 {name=M3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -110 0 1 {name=M4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=M5 l=0.5u w=2u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -480 60 0 0 {name=p1 lab=inp}
 C {ipin.sym} -480 140 0 0 {name=p2 lab=inn}

@@ -18,8 +18,8 @@ Serious findings
    * - R1
      - Trim unit mirrored from the fixed ibias: the input-referred step 2 I_u/gm moves about 1.6 times from slow to fast, so either the slow-corner range falls to about +-13 mV or the fast-corner step breaks the 2 mV model agreement.
      - serious
-     - Trim unit from a scaled replica of the preamplifier pair driven by two taps one LSB apart. The first cut still uses a plain mirror, and its step is printed at every corner by the trim DAC bench.
-     - ``make bench-trimdac CORNER=...`` prints the step now. trim_in_range at slow runs in CI (selfcal). The gm-tracking unit and threshold_agreement are not built yet (pending).
+     - Trim unit from a scaled replica of the preamplifier pair in the bias block, driven by taps 7 and 9 (two LSBs apart, so that the replica's own offset counts half as much).
+     - The rows trim_step_tap1, _tap8 and _tap15 (trim DAC bench, 1.3 to 1.7 mV at every corner) and trim_in_range at slow (selfcal) in CI, with a planted bias fault. threshold_agreement needs the model, which is not built yet (pending).
    * - R2
      - TL1 output common mode at vdd/2 starves TL2's pair and tail at slow and puts TL1's own pair in triode at fast. An NMOS regenerative pair gets too little overdrive from TL2's 0.5 V levels.
      - serious
@@ -66,8 +66,8 @@ Second review
    * - S1
      - The 15-comparator benches are free of mismatch, so trim buses crossed between two slices calibrate identically and pass every row, while on silicon each comparator's decisions move the other's trim.
      - serious
-     - The bit order of the macro netlist is held to the ports table by a test that also shows a swap of slices 7 and 8 failing. A convert run with the kit's mismatch and a model with 15 drawn offsets are not built yet.
-     - ``tests/test_adc_netlist.tcl`` now. The mismatch convert run and the model's drawn offsets are pending.
+     - The bit order of the macro netlist is held to the ports table by a test that also shows a swap of slices 7 and 8 failing. The convert_mismatch bench runs the macro with the kit's mismatch at a fixed seed, where neighbouring slices take different trim codes. A model with 15 drawn offsets is not built yet.
+     - ``tests/test_adc_netlist.tcl`` and the row ramp_mismatch. The model's drawn offsets are pending.
    * - S2
      - A toggle of clk sampled in the clk_cal domain aliases at 1 GHz against 100 MHz, and a free-running divider can sit on the sampling point when the clocks are asynchronous, so the search never starts or restarts.
      - serious
@@ -101,8 +101,8 @@ The first landing was reviewed by reading its netlists, benches, logic and confi
    * - V3
      - dout is valid 471 ps after the slices' rising edge at slow, and a small overdrive resolves later still, close to clkout's falling edge.
      - serious
-     - An output latch whose pull-down is driven straight from the regen, with a weak keeper.
-     - The chain bench's rows chain_decisions (every corner) and capture_margin (slow), with a planted latch fault.
+     - An output latch whose pull-down is driven straight from the regen, with a weak keeper. Once the slice was drawn, a regen with a 1.2 um cross pair and a 6 um tail, since the extracted regen at slow resolved too late for the latch.
+     - The chain bench's rows chain_decisions (every corner) and capture_margin (slow) on the extracted slice, with overdrives taken from the slice's own threshold. The planted latch fault is caught by LVS, since the latch is drawn; the planted bias fault is caught by trim_step_tap8.
    * - V4
      - The trim unit is 0.71 uA from a plain mirror: the step is 1.19 mV at slow and 1.82 mV at fast, and 1 um^2 sink units are not monotonic at the MSB.
      - serious
@@ -134,7 +134,7 @@ Minor findings
 
 - The search leaves up to one step on one side of the tap, so the residual budget is one step plus noise.
 - A 490 MHz full-scale tone slews 0.46 mV/ps, so the clock skew budget is 3 ps. The clock tree bench prints the skew.
-- The threshold search at code 16 spans +-30 mV, which holds the slow-corner spread with its systematic offset. The selfcal bench searches that span.
+- The threshold search at code 16 spans at least +-30 mV, which holds the slow-corner spread with its systematic offset. The selfcal bench searches +-45 mV, since one draw of the drawn slice at slow put its threshold at code 20 beyond -30 mV.
 - Comparator k drives dout[k-1] and takes trim[5k-1:5k-5], MSB first. ``tests/test_adc_netlist.tcl`` holds the macro to it.
 - The preamplifier bandwidth is budgeted at 2.5 GHz, which the recovery row binds. The preamplifier bench prints it.
 - At the slow corner the mux NMOS is off over the input span, so the PMOS carries it with W/L of at least 30. The mux bench prints the on resistance at both ends of the span.

@@ -96,4 +96,29 @@ The first gm-tracking unit drove its replica pair from taps 7 and 8, one LSB apa
 Extracted slice late at slow
 ----------------------------
 
-The first drawing of the slice decided every sample high in the chain bench. clk and clkb coupled about three times more to l1_p than to l1_n, l1, l2 and rg carried 4 to 7 fF between their two sides, and the two-finger rows hung one output on both outer diffusions. The layout is now mirrored about its middle line, and typ and fast pass extracted (254 and 301 ps of capture margin against 311 and 325 on the schematic). At slow 5 of 14 decisions are still late. They are the -1 mV samples, which at trim code 16 lie only 0.25 mV beyond the threshold because code 16 sits half a step below the tap. Adding ground capacitance to the schematic at slow shows that TL2 and the regen stop resolving them once l1, l2 and rg carry about 1.5 fF each, while the drawn nets carry 5.8 to 6.7 fF. The layout alone cannot close this. It needs more drive in TL2 and the regen, or a chain bench that sets its overdrive from the slice's own threshold.
+The first drawing of the slice decided every sample high in the chain bench. clk and clkb coupled about three times more to l1_p than to l1_n, l1, l2 and rg carried 4 to 7 fF between their two sides, and the two-finger rows hung one output on both outer diffusions. The layout is now mirrored about its middle line, and typ and fast passed extracted (254 and 301 ps of capture margin against 311 and 325 on the schematic). At slow, 5 of 14 decisions were still late. Two causes were found, one in the bench and one in the regenerative latch. Both are given next.
+
+Chain bench overdrive taken from the tap
+----------------------------------------
+
+The chain bench set its 1 mV overdrives about tap 8. At trim code 16 the slice's threshold lies about half a trim step below the tap (-0.79 mV at slow), so the samples were 1.79 mV and 0.21 mV beyond the threshold instead of the 1 mV input-referred overdrive that the capture margin names. The late samples were all the 0.21 mV ones. The bench now finds the slice's threshold first, by bisection of a held input over +-30 mV to 0.06 mV, as the selfcal bench finds its thresholds, and sets every overdrive from it (``make bench-chain CORNER=slow``). On the schematic at slow the margin is 207 ps with the new bench and was 131 ps with the old. With this bench the extracted slice at slow still left 1 of 14 late: the +1 mV sample that follows a -50 mV one.
+
+Regenerative latch too slow once drawn
+--------------------------------------
+
+Probing the extracted slice at slow (rg_p, rg_n, l2_p, l2_n and the output latch's inner nodes) showed that TL2 had resolved by the time clk rose, about 0.27 V apart, but the regen's winning output rose at only about 2.5 V/ns. It reached 0.77 V just as clk fell and reset it, too late for the output latch to set. Its pull-up is a stack of three PMOS devices, and the narrowest of them was the 0.6 um cross device. The cross pair is now 1.2 um and the clocked tail 6 um. A wider input pair (2 um fingers) was tried on the extracted netlist and made it worse, since it loads TL2's outputs. The extracted slice at slow now makes no late decision, with 141 ps of capture margin (typ 317 ps, fast 357 ps), and the slice passes DRC, LVS and slice_threshold at 26.00 x 82.17 um.
+
+Extracted netlist twice the schematic's size
+--------------------------------------------
+
+Magic writes each finger and each trim DAC unit as its own instance, 249 for the slice against 98 in the schematic with m. The 15 slices of a macro deck would then take about twice as long to simulate, with no change to the circuit. scripts/merge_devices.tcl merges instances of one model, gate, bulk, width and length whose drain and source join the same two nets into one device with m, and keeps the total junction area and perimeter on every net. signoff/humtri.toml names the merged netlist as the slice's extraction. On the chain bench at slow both netlists give the same figures to five digits (capture margin 140.869 ps, slice current 558.35 uA), in 12 s instead of 28 s.
+
+Recovery lost at slow once the slice was drawn
+----------------------------------------------
+
+With the extracted slice, the recovery bench at slow gave 30 wrong decisions of 60 (typ and fast 0), against 0 on the schematic. Every wrong one was the sample after a step from the far end of the range (tap 1 to 5 after 1.06 V, tap 6 to 14 after 0.74 V), and each held the previous extreme. One extracted slice on its own ladder showed it too, once it sat at tap 1 and stepped from the top (about 290 mV): leads of 0.35 and 0.45 ns failed, where the schematic failed only 0.35 ns; the macro's lead at slow is 0.55 ns and its ladder is kicked by up to 5 mV besides. Probing pa_p, pa_n, l1_p, l1_n and the preamplifier's tail showed the preamplifier's outputs 21 mV the wrong way 0.1 ns before the sampling edge, where the schematic's had already crossed. The drawn pa_p and pa_n carry about 11 fF of wiring each, against the 1 fF that the schematic estimated, so the triode loads take longer to pull the losing output back up. The loads are now 1.8 um instead of 1.6 um. 2.0 um recovered faster still but left a capture margin of only 102 ps at slow for 1 mV, because the preamplifier's gain fell to 1.69 at slow and 0.90 at fast; 1.8 um gives 135 ps, and 1.7 um still failed one lead. The step bench now holds slices at taps 1, 8 and 15, so that the largest steps from both ends are in it (``make bench-step CORNER=slow``).
+
+Selfcal search span too narrow for the drawn slice
+--------------------------------------------------
+
+With the drawn slice and its 1.8 um preamplifier loads, one of 30 selfcal draws at slow put its threshold at code 16 at -26.9 mV, and the search at code 20, which the bench makes for the mean trim step, ran off the end of its +-30 mV span, so the run gave no figure and the rows that it feeds could not be judged. The logic had still trimmed that draw to -0.67 mV. The bench's searches now span +-45 mV in 11 steps (0.044 mV), which still meets the architecture's "at least +-30 mV, to 0.1 mV".

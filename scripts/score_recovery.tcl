@@ -3,7 +3,9 @@
 # before the sampling edge, and the taps' deviation from rest at each sampling instant.
 #
 # usage: score_recovery.tcl DATA LOG ?latency_ns? ?settle_ns?
-#   DATA   wrdata table: vin, clk at a slice, code0..code3, cal_done, tap1..tap15
+#   DATA   wrdata table: vin, clk at a slice, code0..code3, cal_done, tap1..tap15, stim
+#          (stim is the source before its 50 ohm, whose steps time the lead: vin at the pin
+#          carries the slices' kickback, which can cross a small step's middle again)
 #   LOG    ngspice output holding tap1_rest ... tap15_rest and rest_to, the end of the quiet window
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
@@ -20,7 +22,7 @@ proc logged {path name} {
 proc score {data log {latency_ns 2.0} {settle_ns 2.0}} {
     set rest [read_taps $log rest]
     set rest_to [logged $log rest_to]
-    set rows [read_data $data 22]
+    set rows [read_data $data 23]
     set lsb [expr {([lindex $rest 14] - [lindex $rest 0]) / 14.0}]
     lassign [read_samples $rows $latency_ns $settle_ns] done samples
     if {$done > $rest_to - 2e-9} { fail "cal_done rose at [format %.1f [expr {$done * 1e9}]] ns, inside the taps' quiet window" }
@@ -57,8 +59,10 @@ proc score {data log {latency_ns 2.0} {settle_ns 2.0}} {
             incr overdrive
             if {$code != [ideal_code $rest $vin]} { incr errors }
             set direction [expr {$vin > $before ? "rise" : "fall"}]
-            set moved [crossings $rows 1 [expr {($vin + $before) / 2}] $direction [lindex $previous 0] $time]
-            if {[llength $moved] != 1} { fail "the step before [format %.3f [expr {$time * 1e9}]] ns crosses its middle [llength $moved] times" }
+            set source_before [value_at $rows 23 [lindex $previous 0]]
+            set source_now [value_at $rows 23 $time]
+            set moved [crossings $rows 23 [expr {($source_now + $source_before) / 2}] $direction [lindex $previous 0] $time]
+            if {[llength $moved] != 1} { fail "the source's step before [format %.3f [expr {$time * 1e9}]] ns crosses its middle [llength $moved] times" }
             set lead [expr {$time - [lindex $moved 0]}]
             set lead_min [expr {min($lead_min, $lead)}]
             set lead_max [expr {max($lead_max, $lead)}]

@@ -5,8 +5,10 @@
 #        selfcal.tcl --score LOG      print the figures from an ngspice log of the bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set span_mv 30.0
-set iterations 10
+# The searches span +-45 mV to 0.044 mV (the architecture asks for at least +-30 mV and 0.1 mV): in
+# one of 30 draws of the drawn slice at slow the threshold at code 20 lay beyond -30 mV.
+set span_mv 45.0
+set iterations 11
 set clk_cal_period 2.02n
 set cal_stop 170n
 set reversals 0
@@ -66,8 +68,8 @@ proc force_code {code} {
 proc deck {header netlist with_logic} {
     global root clk_cal_period
     set text "humtri selfcal bench\n"
+    # The netlist holds the slice as signoff gives it: extracted, or its schematic under --schematic.
     append text ".include \"$header\"\n.include \"$netlist\"\n"
-    append text ".include \"$root/spice/humtri_slice.spice\"\n"
     # The threshold searches resolve 0.1 mV, so this bench keeps a tighter tolerance than the macro decks.
     append text ".options reltol=1e-4\n"
     if {$with_logic} {

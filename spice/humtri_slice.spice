@@ -18,16 +18,4 @@ xtl2 l1_p l1_n l2_p l2_n clk clkb vbn vdd vss humtri_tl2
 xrg l2_p l2_n rg_p rg_n clk clkb vdd vss humtri_regen
 xsr rg_p rg_n dout doutb vdd vss humtri_srlatch
 
-* WIRE ESTIMATES
-* About 5 um of Metal2 between neighbouring blocks, 0.1 fF/um with fringe.
-cw_inp inp vss 0.5f
-cw_inn inn vss 0.5f
-cw_pap pa_p vss 1f
-cw_pan pa_n vss 1f
-cw_l1p l1_p vss 0.5f
-cw_l1n l1_n vss 0.5f
-cw_l2p l2_p vss 0.5f
-cw_l2n l2_n vss 0.5f
-cw_rgp rg_p vss 0.5f
-cw_rgn rg_n vss 0.5f
 .ends humtri_slice

@@ -14,6 +14,9 @@ set lsb 0.01875
 # Level n holds from n + 0.5 ns to n + 1.5 ns, and sample n is taken at the falling edge at n + 1 ns,
 # so every step leads its sample by 0.5 ns. The code of sample n appears at n + 2.5 ns.
 # offsets: per-comparator threshold shifts in volts; kicks: sample index -> {tap volts ...} for that cycle.
+# The last column is the source before its 50 ohm. back: a dict of level index -> "vin" or "stim", which
+# takes that trace back to the level before for 0.2 ns, 0.1 ns after the level changed, so that it
+# crosses its step's middle a second time, as the slices' kickback does to vin on a small step.
 proc sequence {} {
     set levels {}
     for {set n 0} {$n < 30} {incr n} { lappend levels 0.742 }
@@ -32,7 +35,7 @@ proc adc {vin offsets} {
     return $code
 }
 
-proc write_run {path offsets {kicks {}}} {
+proc write_run {path offsets {kicks {}} {back {}}} {
     set levels [sequence]
     set codes {}
     foreach level $levels { lappend codes [adc $level $offsets] }
@@ -45,6 +48,10 @@ proc write_run {path offsets {kicks {}}} {
         set phase [expr {$ns - 0.5 - $n}]
         set index [expr {max(0, min($count - 1, $n))}]
         set vin [lindex $levels $index]
+        set stim $vin
+        if {$n >= 1 && $phase >= 0.1 && $phase < 0.3 && [dict exists $back $n]} {
+            set [dict get $back $n] [lindex $levels [expr {$index - 1}]]
+        }
         set clk [expr {$phase < 0.5 ? 1.2 : 0.0}]
         set produced [expr {int(floor($ns - 2.5))}]
         set code [expr {$produced >= 0 && $produced < $count ? [lindex $codes $produced] : 0}]
@@ -58,7 +65,7 @@ proc write_run {path offsets {kicks {}}} {
                 lset tap_values [expr {$k - 1}] [expr {[lindex $tap_values [expr {$k - 1}]] + $volts}]
             }
         }
-        lappend row {*}$tap_values
+        lappend row {*}$tap_values $stim
         set line ""
         foreach value $row { append line [format " %.8e %.8e" $time $value] }
         puts $channel $line
@@ -66,9 +73,9 @@ proc write_run {path offsets {kicks {}}} {
     close $channel
 }
 
-proc run_score {offsets {kicks {}}} {
+proc run_score {offsets {kicks {}} {back {}}} {
     set path [makeFile {} synthetic.dat]
-    write_run $path $offsets $kicks
+    write_run $path $offsets $kicks $back
     set result [exec tclsh $::script $path $::rest_log 2.0 2.0]
     file delete [file rootname $path]_samples.txt
     set figures {}
@@ -89,6 +96,17 @@ test lead-1 {the step leads the falling edge by 0.5 ns, not 1 ns or 0} -body {
     list [expr {[dict get $f lead_min_ps] > 450 && [dict get $f lead_min_ps] < 550}] \
         [expr {[dict get $f lead_max_ps] > 450 && [dict get $f lead_max_ps] < 550}]
 } -result {1 1}
+
+# Level 31 is the first overdrive level, tap 1 + 9.4 mV after 0.74 V.
+test lead-2 {vin crossing its step's middle twice leaves the lead, timed on the source, at 0.5 ns} -body {
+    set f [run_score $zero {} {31 vin}]
+    list [expr {[dict get $f lead_min_ps] > 450 && [dict get $f lead_min_ps] < 550}] \
+        [expr {[dict get $f lead_max_ps] > 450 && [dict get $f lead_max_ps] < 550}]
+} -result {1 1}
+
+test lead-3 {a source that crosses its step's middle twice fails} -body {
+    run_score $zero {} {31 stim}
+} -returnCodes error -match glob -result {*crosses its middle 2 times*}
 
 test offset-1 {a 0.6 LSB offset at tap 7 flips tap 7 + 9.4 mV and tap 8 - 9.4 mV, from both sides} -body {
     set f [run_score [lreplace $zero 6 6 [expr {0.6 * $lsb}]]]

@@ -1,4 +1,4 @@
-humtri latch chain bench: one slice at tap 8, 1 mV and 50 mV overdrives of alternating sign
+humtri latch chain bench: one slice at tap 8, 1 mV and 50 mV input-referred overdrives of alternating sign
 .param vdd=1.2 vrefp=1.05 vrefn=0.75
 .include spice/humtri_slice.spice
 
@@ -36,10 +36,15 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 
 * INPUT
-* Sample k sees tap 8 plus an overdrive that changes sign every cycle, set 0.6 ns before its edge:
-* 10 samples at 1 mV, then 4 at 50 mV, after one at -50 mV. At code 16 the threshold lies half a trim
-* step (about 0.75 mV) below the tap, so a -1 mV sample is only about 0.25 mV beyond it.
-bstim stim 0 v = v(tap8) + v(delta)
+* The overdrives are input-referred: they are taken from the slice's threshold, which a bisection of
+* a held input finds first (vofs). At code 16 the threshold lies about half a trim step below the tap,
+* so an overdrive taken from the tap would be 1.75 mV on one side and 0.25 mV on the other.
+* Sample k sees the threshold plus an overdrive that changes sign every cycle, set 0.6 ns before its
+* edge: 10 samples at 1 mV, then 4 at 50 mV, after one at -50 mV. vsel holds the overdrive off
+* during the search.
+vofs ofs 0 0
+vsel sel 0 0
+bstim stim 0 v = v(tap8) + v(ofs) + v(sel) * v(delta)
 rvin stim vin 50
 vdelta delta 0 pwl(
 + 0.000n -0.050000 3.400n -0.050000 3.430n 0.001000 4.400n 0.001000
@@ -58,6 +63,33 @@ cwd dout 0 10f
 .control
 set num_threads=1
 save v(dout) v(clk) v(clkout) v(vdd) i(vsup)
+
+* THRESHOLD
+* Bisection of the held input over +-30 mV around the tap, 10 steps to 0.06 mV, as the selfcal bench
+* finds a threshold. The bounds live in shell variables, since each tran opens a new plot.
+set low = -0.030
+set high = 0.030
+repeat 10
+  let middle = ($low + $high) / 2
+  set middle = "$&middle"
+  alter vofs dc = $middle
+  tran 20p 4.6n
+  meas tran supply find v(vdd) at=2n
+  meas tran decision avg v(dout) from=4.0n to=4.5n
+  if decision gt supply / 2
+    set high = "$middle"
+  else
+    set low = "$middle"
+  end
+end
+let threshold = ($low + $high) / 2
+set threshold = "$&threshold"
+let threshold_from_tap_mv = 1000 * threshold
+print threshold_from_tap_mv
+
+* CHAIN
+alter vofs dc = $threshold
+alter vsel dc = 1
 tran 5p 20n
 meas tran supply find v(vdd) at=2n
 let half = supply / 2

@@ -46,7 +46,7 @@ cld7 d7 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(vin) v(xadc.clk8) v(d7) v(xadc.tap1) v(xadc.tap8) v(xadc.tap15) v(xadc.xs8.xpa.tail) v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
+save v(vdd) v(vin) v(xadc.clk8) v(d7) v(xadc.tap1) v(xadc.tap8) v(xadc.tap15) v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
 tran 5p 14.5n
 meas tran rest8 avg v(xadc.tap8) from=3n to=4.3n
 meas tran rest1 avg v(xadc.tap1) from=3n to=4.3n
@@ -78,7 +78,7 @@ meas tran supply find v(vdd) at=3n
 let half = supply / 2
 let kick_wrong = abs((dout_s1 gt half) - 1) + abs((dout_s2 gt half) - 0) + abs((dout_s3 gt half) - 0) + abs((dout_s4 gt half) - 1)
 print kick_wrong
-wrdata kick.dat v(vin) v(xadc.clk8) v(d7) dev8 v(xadc.xs8.xpa.tail) v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
+wrdata kick.dat v(vin) v(xadc.clk8) v(d7) dev8 v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
 quit
 .endc
 .end

@@ -60,7 +60,7 @@ bash scripts/setup.sh && make test       # the project's own tests
 
 `make convert` builds the netlists, the slice layout and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`.
 
-Block benches run one corner at a time, for example `make bench-step CORNER=slow`. The benches are listed in `signoff/humtri.toml`. `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges that the three sign-off corners leave out, and the recovery bench at typ and fast (outside CI). `make layout` draws the slice and writes its LVS schematic, and `make layout-plot` redraws its picture.
+Block benches run one corner at a time, for example `make bench-step CORNER=slow`. The benches are listed in `signoff/humtri.toml`. `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges that the three sign-off corners leave out, and the recovery bench at typ and fast (outside CI). `make layout` draws the slice and writes its LVS schematic, `make extracted` extracts it with `signoff extract` and merges its parallel fingers (scripts/merge_devices.tcl) into the netlist that the macro decks simulate, and `make layout-plot` redraws its picture.
 
 ## Sign-off
 
@@ -72,10 +72,16 @@ The project's own rows in `signoff/humtri.toml`:
 | --- | --- | --- |
 | ramp_mismatch | convert with the kit's mismatch, two fixed seeds at typ | code error at most 1 LSB |
 | trim_step_tap1, _tap8, _tap15 | trim DAC with the gm-tracking unit on the macro's ladder, code 16 to 15 | 1.3 to 1.7 mV, every corner |
-| chain_decisions | one slice at tap 8, 1 mV and 50 mV overdrives of alternating sign | no wrong or late decision, every corner |
+| chain_decisions | one slice at tap 8, 1 mV and 50 mV overdrives from its threshold, of alternating sign | no wrong or late decision, every corner |
 | capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for 1 mV, at slow |
 
-One planted circuit fault is a `[[fault]]` of that configuration: `tests/faults/srlatch_pulldown_gate.patch` gates the output latch's q pull-down from the wrong regen output, which capture_margin catches at slow. The planted layout fault of `signoff/humtri_slice.toml`, `tests/faults/tl1_input_length.patch`, draws TL1's input pair with the cross pair's 0.13 um length, which LVS catches.
+Planted faults, each a patch that signoff applies to a copy of the project:
+
+| fault | configuration | slip | caught by |
+| --- | --- | --- | --- |
+| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 53 units instead of 35 | trim_step_tap8 (about 0.98 mV against 1.3 to 1.7) |
+| `tests/faults/srlatch_pulldown_gate.patch` | `signoff/humtri_slice.toml` | the output latch's q pull-down gated from the wrong regen output, in the schematic | LVS, since the latch is drawn; on the schematic slice it also misses capture_margin (56.75 ps at slow, `signoff sim` of the chain bench with `--schematic` on a patched copy, 2026-12-25) |
+| `tests/faults/tl1_input_length.patch` | `signoff/humtri_slice.toml` | TL1's input pair drawn with the cross pair's 0.13 um length | LVS |
 
 ## Benches
 
@@ -84,9 +90,9 @@ One planted circuit fault is a `[[fault]]` of that configuration: `tests/faults/
 | convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 229.9 ns simulated, scored from 5 ns after cal_done | 28 min at typ (run of 2026-12-25, schematic) |
 | convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | about the same a sample |
 | recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 278.9 ns simulated | 32 min at slow (run of 2026-12-25, schematic) |
-| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-30 mV to 0.06 mV, calibration by the logic, threshold after trim | 55 CPU min for 30 runs at slow, 8.8 min on 8 cores |
-| chain | one slice at tap 8 on its own ladder, 1 mV and 50 mV overdrives of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
-| step | one slice at tap 8, steps from both ends of the range with leads of 0.35 to 0.9 ns | under 1 min |
+| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | 55 CPU min for 30 runs at slow, 8.8 min on 8 cores |
+| chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
+| step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
 | kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
 | ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree, slice | block benches, outside CI | seconds each |
 
@@ -96,20 +102,21 @@ The selfcal bench runs two decks with one netlist and one seed. The logic sits i
 
 ## Crossings
 
-`make crossings CROSSING_FLAGS=--schematic` ran every block bench at the slow corner and at three crossings on 2026-12-25, on the schematic slice: ff_low (ff, 1.08 V, 125 C, bcs passives), ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 125 C, wcs passives). All 56 runs finished. No block stopped working. The figures that bear on rows and budgets:
+`make crossings` ran every block bench at the slow corner and at three crossings on 2026-12-25, with the drawn slice extracted (the regen of 1.2 um cross pair and 6 um tail, and 1.8 um preamplifier loads): ff_low (ff, 1.08 V, 125 C, bcs passives), ss_bcs (ss, 1.08 V, -40 C, bcs passives) and ff_wcs (ff, 1.32 V, 125 C, wcs passives). All 56 runs finished; the four kick runs were run again after their deck lost a probe of a net that only the schematic has. No block stopped working. The benches of the leaf blocks (ladder, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree) simulate the schematic leaf cells; step, chain, kick and slice simulate the extracted slice. The figures that bear on rows and budgets:
 
 | figure | slow | ff_low | ss_bcs | ff_wcs |
 | --- | --- | --- | --- | --- |
-| step: wrong of 12, leads 0.35 to 0.9 ns | 0 | 0 | 0 | 0 |
-| kick: wrong of 4 / worst tap 8 deviation (mV) | 0 / 2.34 | 0 / 1.85 | 0 / 1.83 | 0 / 2.99 |
-| chain: late decisions / capture margin (ps) | 0 / 157 | 0 / 368 | 0 / 158 | 0 / 342 |
+| step: wrong of 36 (taps 1, 8, 15), leads 0.35 to 0.9 ns (extracted) | 0 | 0 | 0 | 0 |
+| kick: wrong of 4 / worst tap 8 deviation (mV, extracted) | 0 / 2.73 | 0 / 2.46 | 0 / 1.90 | 0 / 4.50 |
+| chain: late decisions / capture margin (ps, extracted) | 0 / 135 | 0 / 346 | 0 / 138 | 0 / 341 |
+| chain: threshold at code 16 from tap 8 (mV, extracted, bisection) | -0.79 | -0.56 | -0.79 | -1.08 |
 | trim step at taps 1, 8, 15 (mV) | 1.57, 1.49, 1.41 | 1.39, 1.36, 1.32 | 1.56, 1.48, 1.41 | 1.50, 1.46, 1.44 |
 | trim range at tap 8 (mV) | 23.3 | 21.1 | 23.2 | 22.8 |
-| preamplifier gain / bandwidth (GHz) | 2.24 / 3.02 | 1.39 / 4.72 | 2.24 / 3.02 | 1.13 / 6.36 |
+| preamplifier gain / bandwidth (GHz) | 1.92 / 3.51 | 1.23 / 5.39 | 1.92 / 3.51 | 1.00 / 7.22 |
 | clock tree skew (ps) / worst edge (ps) / current (mA) | 0.29 / 38.0 / 2.93 | 0.24 / 30.3 / 3.19 | 0.29 / 38.0 / 2.93 | 0.19 / 23.4 / 4.04 |
-| slice threshold at code 16 (mV, found on a ramp of 1 mV a cycle) | 0.00 | 0.00 | 0.00 | 0.00 |
+| slice threshold at code 16 (mV, on a ramp of 1 mV a cycle, extracted) | 0.00 | 0.00 | 0.00 | -0.99 |
 
-The clock tree figures of slow, ff_low and ss_bcs come from a second run of that bench alone, because the first kept only its summary line. The kick bench's deviation is over the ladder's 2 mV budget at slow and ff_wcs, which stands in `signoff/pending`. `make crossings-recovery` (the recovery bench at typ and fast) was not run.
+The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and ff_wcs, which stands in `signoff/pending`; the recovery row is the binding one. The recovery bench at typ and fast (`make crossings-recovery`) is recorded below the table of results.
 
 ## Notes on the tools
 
