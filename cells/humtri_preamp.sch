@@ -9,12 +9,11 @@ short L for gm/Id near
 weak inversion} -440 75 0 0 0.2 0.2 {}
 T {four fingers share the drains
 to cut output capacitance} 190 75 0 0 0.2 0.2 {}
-T {triode load, 1.8 um: low enough in resistance
-that the drawn outputs (11 fF of wiring each)
-recover from a 290 mV step at tap 1 within
-the 0.55 ns lead at slow; 1.6 um did not,
-and 2.0 um left too little gain for the
-1 mV capture margin} -440 -125 0 0 0.2 0.2 {}
+T {triode load, 1.8 um: the drawn
+outputs carry 11 fF of wiring;
+1.6 um missed a 290 mV step at
+tap 1 in the 0.55 ns lead at slow,
+2.0 um the 1 mV capture margin} -440 -125 0 0 0.2 0.2 {}
 T {15 tail units of 10 uA} 90 205 0 0 0.2 0.2 {}
 N -480 -220 -100 -220 {}
 N -100 -220 100 -220 {}
