@@ -122,3 +122,8 @@ Selfcal search span too narrow for the drawn slice
 --------------------------------------------------
 
 With the drawn slice and its 1.8 um preamplifier loads, one of 30 selfcal draws at slow put its threshold at code 16 at -26.9 mV, and the search at code 20, which the bench makes for the mean trim step, ran off the end of its +-30 mV span, so the run gave no figure and the rows that it feeds could not be judged. The logic had still trimmed that draw to -0.67 mV. The bench's searches now span +-45 mV in 11 steps (0.044 mV), which still meets the architecture's "at least +-30 mV, to 0.1 mV".
+
+Trim range exhausted in the macro with mismatch (open)
+-------------------------------------------------------
+
+In the CI run of 5f32f13 the convert_mismatch deck at typ left 3 of its 30 slices at trim code 31 or 0 (slice 10 and slice 15 in the first draw, slice 15 in the second), and the selfcal draws at slow reach 26.9 mV of offset before trim, against about +-23 mV of range at tap 8; the worst of them ends one code from the end. The ramp still converts within 0.53 LSB, and residual_offset and trim_in_range are met, but a code at the end of the range raises cal_fault in the logic. The cause is the spread of the drawn slice's offset, which the wider preamplifier loads (1.8 um, gain 1.35 at typ) make worse by referring more of TL1's offset to the input. The trim step cannot simply grow, since its rows hold it to 1.3 to 1.7 mV and it already spans 1.42 to 1.57 mV over taps and corners. Not fixed in this part; it stands in ``signoff/pending`` as trim_range_macro.

@@ -13,35 +13,40 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit aefbbaa; the layout was mirrored afterwards in 4d26431, whose own `signoff run signoff/humtri_slice.toml` in a fresh clone also ended SIGNOFF PASS). The macro decks simulate the schematic slice with estimated wire loads, because the extracted slice still misses the chain bench at slow (see `signoff/pending`). Rows that the specification sets on the extracted slice are therefore judged on the schematic here.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit 5f32f13), unless a row says otherwise. The macro decks and the selfcal bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics. signoff marks such rows "met on the schematic" because those undrawn cells are schematics.
 
 | row | limit | figure | corner | netlist | status |
 | --- | --- | --- | --- | --- | --- |
-| ramp_typ | at most 1 LSB | 0.083 LSB | typ | schematic slice | met |
-| ramp | at most 1 LSB | 0.096 LSB (typ 0.083, fast 0.084) | slow | schematic slice | met on the schematic |
-| recovery | 0 wrong of 60 | 0 (lead 496 to 501 ps, worst tap 3.10 mV off) | slow | schematic slice | met on the schematic |
-| power | at most 14 mW | 11.55 mW (slow 9.05, fast 14.59, not judged) | typ | schematic slice | met |
-| residual_offset, 30 draws | at most 4.7 mV | 1.67 mV | slow | schematic slice | met on the schematic |
-| trim_in_range, 30 draws | at least 1 code | 3 codes | slow | schematic slice | met on the schematic |
-| offset_before_trim, 30 draws | reported only | 0.38 to 17.9 mV | slow | schematic slice | measured |
-| slice_threshold | within 18.75 mV | -0.995 to 0.003 mV (1 mV steps of its ramp) | typ, slow, fast | extracted slice (4d26431) | met |
-| slice DRC and LVS | zero errors, match | zero, match; 26.00 x 81.17 um, 287 fF of wiring | | drawn slice (4d26431) | met |
-| ramp_mismatch (project) | at most 1 LSB | 0.117 LSB, 2 draws | typ | schematic slice | met |
-| chain_decisions (project) | 0 | 0 at typ, slow and fast | all | schematic slice | met |
-| capture_margin (project) | at least 100 ps | 131 ps | slow | schematic slice | met |
+| ramp_typ | at most 1 LSB | 0.029 LSB | typ | extracted slice | met |
+| ramp | at most 1 LSB | 0.089 LSB at slow (typ 0.029, fast 0.030) | every corner | extracted slice | met |
+| recovery | 0 wrong of 60 | 0 (lead 547 to 549 ps, worst tap 4.25 mV off) | slow | extracted slice | met |
+| power | at most 14 mW | 13.44 mW (slow 10.51, fast 16.86, not judged) | typ | extracted slice | met |
+| residual_offset, 30 draws | at most 4.7 mV | 3.01 mV | slow | extracted slice | met |
+| trim_in_range, 30 draws | at least 1 code | 1 code (the draw with 26.9 mV before trim) | slow | extracted slice | met, with no margin |
+| offset_before_trim, 30 draws | reported only | 0.07 to 26.9 mV | slow | extracted slice | measured |
+| slice_threshold | within 18.75 mV | -0.997 mV worst (1 mV steps of its ramp) | typ, slow, fast | extracted slice | met |
+| slice DRC and LVS | zero errors, match | zero, match; 26.00 x 82.37 um (2151 um^2), 289 fF of wiring | | drawn slice | met |
+| ramp_mismatch (project) | at most 1 LSB | 0.530 LSB (draw 1), 0.081 LSB (draw 2) | typ | extracted slice | met |
+| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.42 to 1.57 mV | every corner | schematic leaf cells | met |
+| chain_decisions (project) | 0 | 0 at typ, slow and fast | all | extracted slice | met |
+| capture_margin (project) | at least 100 ps | 135 ps (typ 302, fast 353, not judged) | slow | extracted slice | met |
 | cal_time, threshold_agreement, dnl, enob | | not measured: the model is not built | | | open |
 | logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured: the logic bench and flow are not built | | | open |
+
+`signoff/humtri.toml` ended SIGNOFF OPEN (12 of 19 spec items passed; the seven that failed are the unbuilt model, logic bench and flow rows of `signoff/pending`), with its planted fault caught. `signoff/humtri_slice.toml` ended SIGNOFF PASS, with both of its planted faults caught.
 
 The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbours differ and a crossed trim bus shows:
 
 | draw | codes |
 | --- | --- |
-| 1 | 18 7 13 18 18 22 19 25 2 19 10 11 15 9 10 |
-| 2 | 17 14 9 5 12 13 13 26 28 27 4 16 20 13 20 |
+| 1 | 18 21 13 20 22 9 14 14 13 31 16 20 16 11 0 |
+| 2 | 10 7 25 20 13 10 28 13 19 21 15 11 13 14 31 |
 
-The trim step of the gm-tracking unit at taps 1, 8 and 15 is 1.43 to 1.52 mV at typ, 1.41 to 1.57 mV at slow and 1.44 to 1.49 mV at fast (trim DAC bench, schematic, 2026-12-25). These rows were added after the CI run above and were checked with `signoff sim` at typ, slow and fast, where all nine are met. The slice step bench at slow (`make bench-step CORNER=slow`) resolves every step from both ends of the range with leads of 0.35 to 0.9 ns, in the crossings run below. The chain bench in the CI run gives dout valid 387 ps after the slices' rising edge at slow for 50 mV (budget 350 ps, open) and 558 ps for 1 mV.
+Three of the thirty slices ended at a code at the end of the trim range (31 or 0), which the logic flags as cal_fault by its design; the bench does not print cal_fault. The ramp's code error stays within the row (0.53 LSB in draw 1), but the trim range is too narrow for the offsets of the drawn slice with its lower preamplifier gain: at slow the 30 selfcal draws reach 26.9 mV before trim against a range of about +-23 mV at tap 8. This stands in `signoff/pending` as trim_range_macro.
 
-That CI run took 2663 s (44.4 min) on 8 cores, over the 30 minutes aimed at. The convert decks took about 28 CPU minutes a corner and the recovery deck 32, and two of the six macro decks could only start after selfcal had freed its cores.
+The chain bench at slow gives dout valid 443 ps after the slices' rising edge for 50 mV (budget 350 ps, open) and 554 ps for 1 mV from the slice's threshold, which it finds first by bisection (-0.79 mV from tap 8 at code 16). The step bench at slow (`make bench-step CORNER=slow`, slices at taps 1, 8 and 15, leads 0.35 to 0.9 ns) makes no wrong decision; before the preamplifier's loads were widened to 1.8 um it failed the 0.35 and 0.45 ns leads at tap 1.
+
+That CI run took 2083 s (34.7 min) on 8 cores, over the 30 minutes aimed at. The build and tests took under a minute; the sign-off began with the three convert decks and the recovery deck (1233 to 1603 s each), and gave the other four cores to selfcal's 30 runs, so the two convert_mismatch decks started only 628 s in and ended the run at 2035 s.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -87,10 +92,10 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 
 | bench | what it runs | CPU time, one corner |
 | --- | --- | --- |
-| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 229.9 ns simulated, scored from 5 ns after cal_done | 28 min at typ (run of 2026-12-25, schematic) |
-| convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | about the same a sample |
-| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 278.9 ns simulated | 32 min at slow (run of 2026-12-25, schematic) |
-| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | 55 CPU min for 30 runs at slow, 8.8 min on 8 cores |
+| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 229.9 ns simulated, scored from 5 ns after cal_done | 21 to 23 min a corner (CI run of 5f32f13, extracted slice) |
+| convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | 23 min a sample |
+| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 278.9 ns simulated; the lead is timed on the source before its 50 ohm | 27 min at slow (CI run of 5f32f13, extracted slice) |
+| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | about 43 CPU min for 30 runs at slow |
 | chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
 | kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
@@ -116,7 +121,7 @@ The selfcal bench runs two decks with one netlist and one seed. The logic sits i
 | clock tree skew (ps) / worst edge (ps) / current (mA) | 0.29 / 38.0 / 2.93 | 0.24 / 30.3 / 3.19 | 0.29 / 38.0 / 2.93 | 0.19 / 23.4 / 4.04 |
 | slice threshold at code 16 (mV, on a ramp of 1 mV a cycle, extracted) | 0.00 | 0.00 | 0.00 | -0.99 |
 
-The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and ff_wcs, which stands in `signoff/pending`; the recovery row is the binding one. The recovery bench at typ and fast (`make crossings-recovery`) is recorded below the table of results.
+The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and ff_wcs, which stands in `signoff/pending`; the recovery row is the binding one. `make crossings-recovery` ran the recovery bench at typ and fast on the same design on 2026-12-25, with the extracted slice: 0 wrong decisions of 60 at both, leads of 390 ps (typ) and 320 ps (fast), and taps up to 4.30 mV (typ) and 5.92 mV (fast) from rest at a sampling instant.
 
 ## Notes on the tools
 
