@@ -96,8 +96,8 @@ The first landing was reviewed by reading its netlists, benches, logic and confi
    * - V2
      - One slice at slow fails a step from 1.06 V with 0.5 ns of lead: the preamplifier's outputs swing 0.7 V and TL1's reset leaves the last decision behind.
      - serious
-     - Preamplifier loads of 1.6 um (swing near 0.25 V, 3.1 GHz at slow) and a 1.5 um TL1 reset.
-     - ``make bench-step CORNER=slow`` sweeps the lead from 0.35 to 0.9 ns; the recovery row at slow.
+     - Preamplifier loads of 1.6 um and a 1.5 um TL1 reset on the schematic; 1.8 um loads (3.5 GHz at slow) once the drawn outputs were found to carry 11 fF of wiring each.
+     - ``make bench-step CORNER=slow`` sweeps the lead from 0.35 to 0.9 ns at taps 1, 8 and 15; the recovery row at slow on the extracted slice.
    * - V3
      - dout is valid 471 ps after the slices' rising edge at slow, and a small overdrive resolves later still, close to clkout's falling edge.
      - serious

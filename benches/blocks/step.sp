@@ -43,7 +43,9 @@ bstim1 stim1 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(frac1) + v(delta)
 rvin1 stim1 vin1 50
 bstim15 stim15 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(frac15) + v(delta)
 rvin15 stim15 vin15 50
-vfrac8 frac8 0 pwl(
+* vfrac holds the ends of the range and 0.5 (tap 8) between them; each slice's fraction maps 0.5 on
+* to its own tap and keeps the ends, so all three see the same steps at the same instants.
+vfrac frac 0 pwl(
 + 0.000n -0.026667 4.500n -0.026667 4.530n 1.033333 6.650n 1.033333
 + 6.680n 0.500000 7.500n 0.500000 7.530n -0.033333 9.650n -0.033333
 + 9.680n 0.500000 10.500n 0.500000 10.530n 1.033333 12.550n 1.033333
@@ -57,34 +59,9 @@ vfrac8 frac8 0 pwl(
 + 33.280n 0.500000 34.500n 0.500000 34.530n 1.033333 36.100n 1.033333
 + 36.130n 0.500000 37.500n 0.500000 37.530n -0.033333 39.100n -0.033333
 + 39.130n 0.500000)
-vfrac1 frac1 0 pwl(
-+ 0.000n -0.026667 4.500n -0.026667 4.530n 1.033333 6.650n 1.033333
-+ 6.680n 0.062500 7.500n 0.062500 7.530n -0.033333 9.650n -0.033333
-+ 9.680n 0.062500 10.500n 0.062500 10.530n 1.033333 12.550n 1.033333
-+ 12.580n 0.062500 13.500n 0.062500 13.530n -0.033333 15.550n -0.033333
-+ 15.580n 0.062500 16.500n 0.062500 16.530n 1.033333 18.450n 1.033333
-+ 18.480n 0.062500 19.500n 0.062500 19.530n -0.033333 21.450n -0.033333
-+ 21.480n 0.062500 22.500n 0.062500 22.530n 1.033333 24.350n 1.033333
-+ 24.380n 0.062500 25.500n 0.062500 25.530n -0.033333 27.350n -0.033333
-+ 27.380n 0.062500 28.500n 0.062500 28.530n 1.033333 30.250n 1.033333
-+ 30.280n 0.062500 31.500n 0.062500 31.530n -0.033333 33.250n -0.033333
-+ 33.280n 0.062500 34.500n 0.062500 34.530n 1.033333 36.100n 1.033333
-+ 36.130n 0.062500 37.500n 0.062500 37.530n -0.033333 39.100n -0.033333
-+ 39.130n 0.062500)
-vfrac15 frac15 0 pwl(
-+ 0.000n -0.026667 4.500n -0.026667 4.530n 1.033333 6.650n 1.033333
-+ 6.680n 0.937500 7.500n 0.937500 7.530n -0.033333 9.650n -0.033333
-+ 9.680n 0.937500 10.500n 0.937500 10.530n 1.033333 12.550n 1.033333
-+ 12.580n 0.937500 13.500n 0.937500 13.530n -0.033333 15.550n -0.033333
-+ 15.580n 0.937500 16.500n 0.937500 16.530n 1.033333 18.450n 1.033333
-+ 18.480n 0.937500 19.500n 0.937500 19.530n -0.033333 21.450n -0.033333
-+ 21.480n 0.937500 22.500n 0.937500 22.530n 1.033333 24.350n 1.033333
-+ 24.380n 0.937500 25.500n 0.937500 25.530n -0.033333 27.350n -0.033333
-+ 27.380n 0.937500 28.500n 0.937500 28.530n 1.033333 30.250n 1.033333
-+ 30.280n 0.937500 31.500n 0.937500 31.530n -0.033333 33.250n -0.033333
-+ 33.280n 0.937500 34.500n 0.937500 34.530n 1.033333 36.100n 1.033333
-+ 36.130n 0.937500 37.500n 0.937500 37.530n -0.033333 39.100n -0.033333
-+ 39.130n 0.937500)
+bfrac8 frac8 0 v = v(frac)
+bfrac1 frac1 0 v = pwl(v(frac), -0.033333, -0.033333, 0.5, 0.0625, 1.033333, 1.033333)
+bfrac15 frac15 0 v = pwl(v(frac), -0.033333, -0.033333, 0.5, 0.9375, 1.033333, 1.033333)
 vdelta delta 0 pwl(
 + 0.000n 0.000000 6.650n 0.000000 6.680n -0.009400 9.650n -0.009400
 + 9.680n 0.009400 12.550n 0.009400 12.580n -0.009400 15.550n -0.009400
