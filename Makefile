@@ -11,11 +11,12 @@ GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_
   spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted
+.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted model-bench tone-transistors
 
 all: netlists cosim generated layout extracted
 
 include mk/logic.mk
+include mk/model.mk
 
 # NETLISTS
 # xschem needs its own folder under HOME, and a private undo store when several run at once.
@@ -91,6 +92,32 @@ crossings-recovery: netlists cosim extracted
 	@for corner in typ fast; do echo $$corner; done | \
 	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 -j 1 $(CROSSING_FLAGS) --out build/crossings/recovery.$$0 \
 	    >build/crossings/recovery.$$0.log 2>&1; echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)"'
+
+# MODEL BENCH
+# make model-bench CORNER=slow runs the model bench at one corner (about 10 min on one core) and keeps
+# its parameter file as model/params/CORNER.par, which make model-try reads.
+model-bench: netlists extracted cosim
+	signoff sim $(SIGNOFF_CONFIG) model --corner $(CORNER) -j 1 --out build/model-bench/$(CORNER)
+	@mkdir -p model/params
+	{ echo "# copied by make model-bench from its run of commit $$(git rev-parse --short HEAD) on $$(date +%F)"; \
+	  cat build/model-bench/$(CORNER)/spec/model/$(CORNER)/parameters.par; } >model/params/$(CORNER).par
+
+# TONE ON THE TRANSISTORS
+# 64 coherent samples of a 484 MHz tone on the calibrated macro at slow and typ (about 25 min on two
+# cores), each beside the model's ENOB for a record of the same length from model/params/CORNER.par.
+TONE_CORNERS := slow typ
+
+tone-transistors: netlists extracted cosim
+	@rm -rf build/tone && mkdir -p build/tone
+	@for corner in $(TONE_CORNERS); do echo $$corner; done | \
+	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) tone --corner $$0 -j 1 --out build/tone/$$0 >build/tone/$$0.log 2>&1; \
+	    echo "transistors $$0 exit $$?: $$(head -n 1 build/tone/$$0.log)" >>build/tone/results.txt'
+	@for corner in $(TONE_CORNERS); do \
+	  tclsh scripts/model_run.tcl model/params/$$corner.par build/model/tone-$$corner --record tone --samples 64 \
+	    >build/tone/model-$$corner.log 2>&1; \
+	  echo "model $$corner exit $$?: $$(grep -E '^(enob_bits|enob_ideal_bits|tone_frequency_mhz) =' build/tone/model-$$corner.log | tr '\n' ' ')" \
+	    >>build/tone/results.txt; done
+	cat build/tone/results.txt
 
 # BLOCK BENCHES
 # make bench-preamp CORNER=slow prints what the block bench measures at one corner, on the extracted slice.

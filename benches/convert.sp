@@ -33,7 +33,7 @@ humtri convert bench: calibrate, then a ramp at 1 GS/s
 .control
 set num_threads=1
 * The stop time is the stimulus file's stimulus_stop.
-tran 20p 229.9n
+tran 20p 231.9n
 
 * POWER OVER THE RAMP
 meas tran supply_current avg i(vsup) from=155.9n to=226.9n

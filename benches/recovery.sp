@@ -34,7 +34,7 @@ humtri recovery bench: calibrate, then full-scale steps to each tap +-9.4 mV
 .control
 set num_threads=1
 * The stop time is the stimulus file's stimulus_stop.
-tran 20p 278.9n
+tran 20p 280.9n
 linearize v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15) v(stim)
 wrdata recovery.dat v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8) v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15) v(stim)
 * batch mode would run the analysis again after this block

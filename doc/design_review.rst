@@ -19,7 +19,7 @@ Serious findings
      - Trim unit mirrored from the fixed ibias: the input-referred step 2 I_u/gm moves about 1.6 times from slow to fast, so either the slow-corner range falls to about +-13 mV or the fast-corner step breaks the 2 mV model agreement.
      - serious
      - Trim unit from a scaled replica of the preamplifier pair in the bias block, driven by taps 7 and 9 (two LSBs apart, so that the replica's own offset counts half as much).
-     - The rows trim_step_tap1, _tap8 and _tap15 (trim DAC bench, 1.3 to 1.7 mV at every corner) and trim_in_range at slow (selfcal) in CI, with a planted bias fault. threshold_agreement needs the model, which is not built yet (pending).
+     - The rows trim_step_tap1, _tap8 and _tap15 (trim DAC bench, 1.3 to 1.7 mV at every corner) and trim_in_range at slow (selfcal) in CI, with a planted bias fault. The model bench takes the step at all 15 taps and every code (model_trim_step at slow, with a second planted bias fault) and compares the model's trimmed thresholds with the transistors' (threshold_agreement, every corner).
    * - R2
      - TL1 output common mode at vdd/2 starves TL2's pair and tail at slow and puts TL1's own pair in triode at fast. An NMOS regenerative pair gets too little overdrive from TL2's 0.5 V levels.
      - serious
@@ -29,27 +29,27 @@ Serious findings
      - cal falls on the edge where cal_done rises, so the first words after release still carry calibration decisions.
      - serious
      - cal drops one clk_cal cycle before cal_done; cal_done crosses into clk through two flops; benches score from a stated time after cal_done.
-     - The logic tests check the gap and that therm is zero until release. The convert bench scores from 5 ns after cal_done, and its first scored samples are checked at typ.
+     - The logic tests and the logic bench around the model check the gap, that therm is zero until release and its release on the second falling edge of clkout. The convert bench scores from 5 ns after cal_done.
    * - R4
      - Convert at 450 ns with a 100 MHz calibration clock and a macro-level model bench put CI near 390 CPU minutes.
      - serious
      - Fast calibration clock in transistor benches, at most 350 ns simulated, single-slice characterisation, selfcal at slow only.
-     - The CPU time of each bench and the CI wall time are recorded in the README.
+     - The CPU time of each bench and the CI wall time are recorded in the README. The model bench characterises one slice at a time at the 15 taps, about 9.5 CPU minutes a corner.
    * - R5
      - The 10 ohm reference sources move the end taps by about 1.6 mV, which a model with ideal taps adds to its agreement error.
      - serious
      - Every tap used by a figure comes from the ladder simulated at that corner with the bench's source impedances.
-     - The convert bench scores against the taps averaged in its own run, and places each overdrive level on the simulated tap. The ladder bench prints the end-tap shifts.
+     - The convert bench scores against the taps averaged in its own run, and places each overdrive level on the simulated tap. The model takes each tap from the ladder simulated at its corner with the 10 ohm sources, and threshold_agreement holds it at every corner.
    * - R6
      - Calibration with clk held: the comparators keep their power-up decisions, every code runs to an end, and nothing flags it.
      - serious
      - The search starts only once clk is seen running, restarts if it is lost, and cal_fault rises when a code ends at 0 or 31.
-     - The logic tests (clk started late, clk stopped mid-search, a comparator stuck at 1).
+     - The logic tests and the logic bench around the model (clk started late, clk lost mid-search, comparators stuck at 1 and at 0), logic_bench in CI with a planted majority fault.
    * - R7
      - dout captured on the rising edge of clk, inside the window where the latch changes it at the fast corner.
      - serious
      - dout is registered on the falling edge of clk.
-     - The convert bench at every corner. The flow's slack at slow and fast is not built yet (pending).
+     - The convert bench at every corner, and the flow's slack at slow and fast, with dout's input delays from the chain bench (at most 375.8 ps after clkout's rising edge at slow, at least 96.6 ps at fast). The flow also showed that the encoder and the release could not work at 1 GHz on half a period, so every register of the clk domain now takes the falling edge and the encoder is pipelined (code at falling edge n+3).
 
 Second review
 -------------
@@ -66,8 +66,8 @@ Second review
    * - S1
      - The 15-comparator benches are free of mismatch, so trim buses crossed between two slices calibrate identically and pass every row, while on silicon each comparator's decisions move the other's trim.
      - serious
-     - The bit order of the macro netlist is held to the ports table by a test that also shows a swap of slices 7 and 8 failing. The convert_mismatch bench runs the macro with the kit's mismatch at a fixed seed, where neighbouring slices take different trim codes. A model with 15 drawn offsets is not built yet.
-     - ``tests/test_adc_netlist.tcl`` and the row ramp_mismatch. The model's drawn offsets are pending.
+     - The bit order of the macro netlist is held to the ports table by a test that also shows a swap of slices 7 and 8 failing. The convert_mismatch bench runs the macro with the kit's mismatch at a fixed seed, where neighbouring slices take different trim codes. The model draws 15 offsets, seeded, from the spread that the model bench measures at its corner, for its DNL and ENOB.
+     - ``tests/test_adc_netlist.tcl``, the row ramp_mismatch, and the model's dnl (with the DNL at trim code 16 printed beside it). The logic bench shows crossed trim buses failing.
    * - S2
      - A toggle of clk sampled in the clk_cal domain aliases at 1 GHz against 100 MHz, and a free-running divider can sit on the sampling point when the clocks are asynchronous, so the search never starts or restarts.
      - serious
@@ -102,7 +102,7 @@ The first landing was reviewed by reading its netlists, benches, logic and confi
      - dout is valid 471 ps after the slices' rising edge at slow, and a small overdrive resolves later still, close to clkout's falling edge.
      - serious
      - An output latch whose pull-down is driven straight from the regen, with a weak keeper. Once the slice was drawn, a regen with a 1.2 um cross pair and a 6 um tail, since the extracted regen at slow resolved too late for the latch.
-     - The chain bench's rows chain_decisions (every corner) and capture_margin (slow) on the extracted slice, with overdrives taken from the slice's own threshold. The planted latch fault is caught by LVS, since the latch is drawn; the planted bias fault is caught by trim_step_tap8.
+     - The chain bench's rows chain_decisions (every corner) and capture_margin (slow) on the extracted slice, with overdrives taken from the slice's own threshold; it also prints dout's delays against clkout, which the flow's constraints use. The planted latch fault is caught by LVS, since the latch is drawn; the planted bias fault is caught by trim_step_tap8.
    * - V4
      - The trim unit is 0.71 uA from a plain mirror: the step is 1.19 mV at slow and 1.82 mV at fast, and 1 um^2 sink units are not monotonic at the MSB.
      - serious
@@ -126,8 +126,8 @@ The first landing was reviewed by reading its netlists, benches, logic and confi
    * - V8
      - A 484 MHz tone loses 19% of its amplitude at slow through the slow front end, so a model without the front end's bandwidth claims too high an ENOB.
      - serious
-     - The V2 fixes; the model will carry each comparator's bandwidth.
-     - The model's ENOB row and a transistor tone run, both not built yet (pending).
+     - The V2 fixes. The model carries each comparator's front-end bandwidth from an AC run of the 15 slices on their common 50 ohm input, and its decision delay against overdrive.
+     - The model's enob row, and ``make tone-transistors`` (64 samples on the macro at slow and typ beside the model's ENOB).
 
 Minor findings
 --------------

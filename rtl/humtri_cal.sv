@@ -28,7 +28,9 @@ module humtri_cal (
     if (!rst_n) reset_cal_pipe <= '0;
     else        reset_cal_pipe <= {reset_cal_pipe[0], 1'b1};
 
-  always_ff @(posedge clk or negedge rst_n)
+  // Every register of the clk domain takes the falling edge, on which dout is captured, so that
+  // each path in that domain has a whole period at 1 GHz.
+  always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) reset_clk_pipe <= '0;
     else        reset_clk_pipe <= {reset_clk_pipe[0], 1'b1};
 
@@ -48,7 +50,7 @@ module humtri_cal (
   logic       clk_lost;
   logic       trip_done;
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(negedge clk or negedge reset_clk_n)
     if (!reset_clk_n) echo_pipe <= '0;
     else              echo_pipe <= {echo_pipe[0], request};
 
@@ -179,30 +181,60 @@ module humtri_cal (
 
   // OUTPUT RELEASE
   // A sample taken by the comparators at falling edge n of clk is in dout after
-  // rising edge n+1, in therm at falling edge n+1 and in code at rising edge n+2.
+  // rising edge n+1, in therm at falling edge n+1 and in code at falling edge n+4.
   logic [1:0] done_pipe;
+  logic       release_n;
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(negedge clk or negedge reset_clk_n)
     if (!reset_clk_n) done_pipe <= '0;
     else              done_pipe <= {done_pipe[0], cal_done};
 
-  // dout changes shortly after the rising edge of clk, so it is captured on
-  // the falling edge, half a cycle away from that window.
-  always_ff @(negedge clk or negedge reset_clk_n)
-    if (!reset_clk_n)      therm <= '0;
-    else if (done_pipe[1]) therm <= dout;
-    else                   therm <= '0;
+  // dout changes shortly after the rising edge of clk, so it is captured on the falling
+  // edge, half a cycle away from that window. At the slow corner a small overdrive's
+  // dout leaves little of that half cycle, so therm is held at zero through its reset
+  // until cal_done has crossed, rather than through a gate in front of its D input,
+  // and it drives its port straight from the register.
+  assign release_n = reset_clk_n && done_pipe[1];
+
+  always_ff @(negedge clk or negedge release_n)
+    if (!release_n) therm <= '0;
+    else            therm <= dout;
 
   // ENCODER
-  logic [3:0] ones;
+  // One-hot at the thermometer's top, then pairs of it, then the OR of each code bit,
+  // a register between each, since the slow corner leaves room for about one gate in
+  // a period after a register's clock-to-output and setup. A bubble in therm gives a
+  // wrong code, as bubble-tolerant encoding is not part of this design.
+  logic [15:0] level;
+  logic [15:1] top;
+  logic [3:0]  pairs [4];                 // for each code bit, up to four pairs of its counts
 
-  always_comb begin
-    ones = '0;
-    for (int k = 0; k < 15; k++) ones = ones + therm[k];
-  end
+  assign level = {1'b0, therm};
 
-  always_ff @(posedge clk or negedge reset_clk_n)
+  always_ff @(negedge clk or negedge reset_clk_n)
+    if (!reset_clk_n) top <= '0;
+    else              top <= level[14:0] & ~level[15:1];
+
+  // Code bit b is set by the counts 1..15 that have bit b set, taken in pairs in
+  // rising order.
+  always_ff @(negedge clk or negedge reset_clk_n)
+    if (!reset_clk_n)
+      for (int b = 0; b < 4; b++) pairs[b] <= '0;
+    else
+      for (int b = 0; b < 4; b++) begin
+        int member;
+        pairs[b] <= '0;
+        member = 0;
+        for (int count = 1; count <= 15; count++)
+          if (count[b]) begin
+            if (top[count]) pairs[b][member / 2] <= 1'b1;
+            member++;
+          end
+      end
+
+  always_ff @(negedge clk or negedge reset_clk_n)
     if (!reset_clk_n) code <= '0;
-    else              code <= ones;
+    else
+      for (int b = 0; b < 4; b++) code[b] <= |pairs[b];
 
 endmodule

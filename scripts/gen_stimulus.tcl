@@ -40,7 +40,7 @@ proc write_stimulus {file comment params frac delta} {
 set ramp_ns 71
 set ramp_from [expr {$start + $shift}]
 set ramp_to [expr {$ramp_from + $ramp_ns}]
-set stop [expr {$ramp_to + 3.0}]
+set stop [expr {$ramp_to + 5.0}]
 write_stimulus convert_stimulus.inc "ramp from $ramp_from ns to $ramp_to ns" \
     "stimulus_stop=[format %.1fn $stop] ramp_from=[format %.1fn $ramp_from] ramp_to=[format %.1fn $ramp_to]" \
     [list 0 $wait $ramp_from $wait $ramp_to [expr {(1.058 - 0.75) / 0.3}]] \
@@ -67,7 +67,7 @@ for {set k 1} {$k <= 15} {incr k} {
 }
 lappend frac $time $previous [expr {$time + $edge}] $low
 lappend delta $time $previous_delta [expr {$time + $edge}] 0
-set stop [expr {$time + 3.0}]
+set stop [expr {$time + 5.0}]
 write_stimulus recovery_stimulus.inc "steps from $ramp_from ns, levels end at [format %.1f $time] ns" \
     "stimulus_stop=[format %.1fn $stop] steps_from=[format %.1fn $ramp_from] rest_from=[format %.1fn [expr {$ramp_from - 4.0}]] rest_to=[format %.1fn [expr {$ramp_from - 0.2}]]" \
     $frac $delta

@@ -228,9 +228,18 @@ let small_margin[9] = margin_ps10
 let dout_valid_1mv_ps = maximum(small_valid)
 let dout_valid_large_ps = maximum(large_valid)
 let capture_margin_1mv_ps = minimum(small_margin)
+
+* DOUT AGAINST CLKOUT
+* The logic's input delays for dout are taken against clkout's rising edge, which lags the slice's
+* clk by one buffer: the latest valid time of a 1 mV decision and the earliest change of a 50 mV one.
+meas tran clkout_rise when v(clkout)=half rise=1 td=4.30n
+let clkout_lag_ps = (clkout_rise - rise1) * 1e12
+let dout_delay_max_ps = dout_valid_1mv_ps - clkout_lag_ps
+let dout_delay_min_ps = minimum(large_valid) - clkout_lag_ps
 meas tran isup avg i(vsup) from=3n to=19n
 let slice_current_ua = -isup * 1e6
 print chain_errors dout_valid_1mv_ps dout_valid_large_ps capture_margin_1mv_ps slice_current_ua
+print clkout_lag_ps dout_delay_max_ps dout_delay_min_ps
 * batch mode would run the analysis again after this block
 quit
 .endc

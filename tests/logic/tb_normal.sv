@@ -51,7 +51,7 @@ module tb_normal;
       #1.0;
       if (expected.size() >= 2 && h.therm != (15'h7fff >> (15 - expected[expected.size() - 2])))
         therm_misses++;
-      if (expected.size() >= 3 && h.code != expected[expected.size() - 3])
+      if (expected.size() >= 5 && h.code != expected[expected.size() - 5])
         latency_misses++;
       samples++;
       h.bank.vin_uv = 9375 + 18750 * ($urandom(level_seed) % 16);
@@ -59,7 +59,7 @@ module tb_normal;
     h.check("normal.therm_latency", therm_misses == 0,
             $sformatf("therm at falling edge n+1, %0d misses in %0d", therm_misses, samples));
     h.check("normal.code_latency", latency_misses == 0,
-            $sformatf("code at rising edge n+2, %0d misses in %0d", latency_misses, samples));
+            $sformatf("code at falling edge n+4, %0d misses in %0d", latency_misses, samples));
 
     $display("END tb_normal %0d failures", h.failures);
     $finish;

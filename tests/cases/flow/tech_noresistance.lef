@@ -1,0 +1,4 @@
+LAYER Via1
+  TYPE CUT ;
+  SPACING 0.22 ;
+END Via1
