@@ -127,3 +127,23 @@ Trim range exhausted in the macro with mismatch (open)
 -------------------------------------------------------
 
 In the CI run of 5f32f13 the convert_mismatch deck at typ left 3 of its 30 slices at trim code 31 or 0 (slice 10 and slice 15 in the first draw, slice 15 in the second), and the selfcal draws at slow reach 26.9 mV of offset before trim, against about +-23 mV of range at tap 8; the worst of them ends one code from the end. The ramp still converts within 0.53 LSB, and residual_offset and trim_in_range are met, but a code at the end of the range raises cal_fault in the logic. The cause is the spread of the drawn slice's offset, which the wider preamplifier loads (1.8 um, gain 1.35 at typ) make worse by referring more of TL1's offset to the input. The trim step cannot simply grow, since its rows hold it to 1.3 to 1.7 mV and it already spans 1.42 to 1.57 mV over taps and corners. Not fixed in this part; it stands in ``signoff/pending`` as trim_range_macro.
+
+Logic too slow for 1 GHz at the slow corner
+-------------------------------------------
+
+The first run of the flow (``tclsh flow/run_flow.tcl``) routed the logic cleanly but missed setup by 2.25 ns at the slow corner. The encoder counted the fifteen therm bits in the half period between therm's falling-edge register and code's rising-edge register, and a count of that width is about ten gates deep, some 2.5 ns in the kit's slow Liberty. Two more paths had half a period: done_pipe, on the rising edge, into therm's falling-edge register (-0.37 ns), and dout through the release gate into therm (-0.08 ns). None of this shows in ngspice, whose logic has no delays. Every register of the clk domain now takes the falling edge, on which dout is captured, so each path there has a whole period. therm is held at zero through its reset until cal_done has crossed, and drives its port straight from the register, so dout meets no gate on its way in. The encoder is a one-hot at the thermometer's top followed by ORs. In two registers it still missed by 47 ps (a clock-to-output of 0.32 ns, a NOR4 of 0.36 ns, a NAND2 and 0.21 ns of setup), so it now has three, and code follows the sample at falling edge n+4 instead of rising edge n+2. The convert, recovery and tone benches read code 4.5 ns after the sampling edge, and their stimulus runs 5 ns past its last level. The flow now meets setup by 31 ps and hold by 113 ps.
+
+Late decisions after a large one at slow (open)
+------------------------------------------------
+
+The model bench times each slice's decisions with an overdrive of 30 mV of alternating sign, then 1 mV. At slow the first 1 mV decision after a 30 mV one of the other sign reaches dout 550 to 744 ps after the slices' rising edge over the 15 taps, where the 30 mV ones take 468 ps. clkout's falling edge comes about 697 ps after that rising edge, so at taps 1 and 2 (744 and 702 ps) such a sample is registered a cycle late. The chain bench did not show it, because its 1 mV samples follow a 50 mV one held for several cycles (554 ps). The model carries the effect in its delay law (468 ps plus 81 ps for each factor of e below 30 mV) and its ENOB at slow includes it. It stands in ``signoff/pending`` under dout_valid_slow.
+
+Offset spread read at DC (open)
+-------------------------------
+
+The model draws its offsets from a spread that the model bench measures at its own corner: thirty chains of mux, preamplifier, trim DAC and TL1 with the kit's mismatch, held at DC with TL1 tracking. At slow that gives 7.75 mV, against the 9.88 mV standard deviation of the selfcal bench's thirty transient draws. TL1's latch pair and the stages after it do not act at DC. Adding TL2, tracking too, gave 13.3 mV, because TL1's gain while it tracks is far below its gain once latched, so TL2's offset was referred to the input through too little gain. The DC figure stays, with the difference stated; it stands in ``signoff/pending`` as model_spread.
+
+Threshold step of the transistors against the DC balance
+--------------------------------------------------------
+
+At typ, slice 8 moves its threshold by 1.76 mV from code 16 to code 15 in the transient bisection, where the preamplifier's DC balance moves by 1.47 mV. The model takes its code-by-code shift from the DC balance and its offset at code 16 from the bisection, so its trimmed thresholds differ from the transistors' by up to 0.56 mV at slow and 0.83 mV at typ (threshold_agreement allows 2 mV). The part of the threshold that the DC balance does not see belongs to the clocked stages.

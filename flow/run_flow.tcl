@@ -97,11 +97,12 @@ foreach {corner values} $corners {
 # The kit's main deck and its extra rules (maximal), without density, which is judged on the chip.
 # The flow draws each pin on IHP's pin purpose over drawn metal, and the Pin rules check that; its
 # GDS has no shape on datatype 16 to copy. run_drc.py exits with 1 on markers too, so its reports
-# decide.
+# decide. KLayout runs on one thread: with two it crashed (signal 11) after the extra rules had
+# finished, under signoff, and left no merged report.
 puts "KLayout DRC of the final GDS, log in $run/drc.log"
 catch {
     exec $python $pdk/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py --path=$results/6_final.gds \
-        --topcell=humtri_cal --run_dir=$drc --no_density --mp=1 --density_thr=$cores >& $run/drc.log
+        --topcell=humtri_cal --run_dir=$drc --no_density --mp=1 --density_thr=1 >& $run/drc.log
 }
 if {[catch {
     drc_completed [read_report [lindex [glob -nocomplain $drc/*_main.log] 0] "the main deck's log"] main

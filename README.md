@@ -65,6 +65,8 @@ bash scripts/setup.sh && make test       # the project's own tests
 
 `make convert` builds the netlists, the slice layout and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`.
 
+To try the IP without the transistor run, `make model-try` runs the real-number model with the logic in Icarus, a calibration at 100 MHz and a 490 MHz tone, in about 15 s, and plots the spectrum to build/model/try_spectrum.png. It reads model/params/typ.par, which the model bench wrote at typ (`make model-bench CORNER=typ` writes it again). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 Block benches run one corner at a time, for example `make bench-step CORNER=slow`. The benches are listed in `signoff/humtri.toml`. `make crossings` runs the block benches at the crossings of the supply, temperature and passives ranges that the three sign-off corners leave out, and the recovery bench at typ and fast (outside CI). `make layout` draws the slice and writes its LVS schematic, `make extracted` extracts it with `signoff extract` and merges its parallel fingers (scripts/merge_devices.tcl) into the netlist that the macro decks simulate, and `make layout-plot` redraws its picture.
 
 ## Sign-off
@@ -79,6 +81,7 @@ The project's own rows in `signoff/humtri.toml`:
 | trim_step_tap1, _tap8, _tap15 | trim DAC with the gm-tracking unit on the macro's ladder, code 16 to 15 | 1.3 to 1.7 mV, every corner |
 | chain_decisions | one slice at tap 8, 1 mV and 50 mV overdrives from its threshold, of alternating sign | no wrong or late decision, every corner |
 | capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for 1 mV, at slow |
+| model_trim_step | the model bench, the step from code 16 to 15 at all 15 taps as the model carries it | at least 1.3 mV, at slow |
 
 Planted faults, each a patch that signoff applies to a copy of the project:
 
@@ -87,6 +90,8 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 53 units instead of 35 | trim_step_tap8 (about 0.98 mV against 1.3 to 1.7) |
 | `tests/faults/srlatch_pulldown_gate.patch` | `signoff/humtri_slice.toml` | the output latch's q pull-down gated from the wrong regen output, in the schematic | LVS, since the latch is drawn; on the schematic slice it also misses capture_margin (56.75 ps at slow, `signoff sim` of the chain bench with `--schematic` on a patched copy, 2026-12-25) |
 | `tests/faults/tl1_input_length.patch` | `signoff/humtri_slice.toml` | TL1's input pair drawn with the cross pair's 0.13 um length | LVS |
+| `tests/faults/bias_replica_tail.patch` | `signoff/humtri.toml` | the tail of the trim unit's replica pair given 5 units instead of 15 | model_trim_step: the model bench's step, which the model carries, falls to about 0.7 mV |
+| `tests/faults/majority_tie.patch` | `signoff/humtri.toml` | the majority clears a trim bit on a tie of 4 in 8 | logic_bench (a comparator that ties at every bit ends at code 0, not 31) |
 
 ## Benches
 
@@ -99,6 +104,10 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
 | kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
+| model | command: one slice at each of the 15 taps (the preamplifier's balance at all 32 codes, the threshold at code 16 by bisection, the decision delay at 30 mV and 1 mV, the logic's search on the transistors, the threshold after trim), the 15 slices' front end (AC and .noise from the 50 ohm input), the clock tree's delays, the offset spread of 30 mismatch chains at DC; then the model with the logic in Icarus (scripts/model_run.tcl) | about 9.5 min a corner |
+| logic | command, no corners: the self-checking bench of humtri_cal around the model (46 checks) and the reset test in Icarus | under 30 s |
+| flow | command, no corners: humtri_cal through the kit's stock OpenROAD flow (flow/run_flow.tcl), then OpenSTA at slow and at fast alone with a 5% derate, router and KLayout DRC counts | about 4 min on 2 cores |
+| tone | the convert macro deck with 64 coherent samples of a 484 MHz tone, outside CI (`make tone-transistors`) | about 25 min a corner |
 | ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree, slice | block benches, outside CI | seconds each |
 
 The recovery bench calibrates the macro and then steps to every tap +-9.4 mV from both ends of the range. It prints the wrong decisions, the step's lead before the slices' sampling edge and the worst deviation of any tap from its rest value at a sampling instant, with the rest values taken while the input waits before the steps. The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns, so a level leads its sample by 0.1 ns plus the clock tree's delay.
@@ -140,7 +149,9 @@ The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and 
 | spice | the slice and the macro, SPICE above the leaf cells (the macro is typed out by scripts/gen_adc.tcl) |
 | layout | the Magic script of the slice and the writer of its LVS schematic |
 | rtl | the calibration engine humtri_cal and its d_cosim wrapper |
-| benches | the macro decks, their stimulus (typed out by scripts/gen_stimulus.tcl), the logic hookup, the block benches and the crossings configuration |
+| model | the real-number model humtri_adc, its Icarus testbench with the logic, and the parameter files that the model bench wrote at slow and typ |
+| flow | the OpenROAD flow of humtri_cal: its configuration, constraints and the Tcl scripts that run and time it |
+| benches | the macro decks, their stimulus (typed out by scripts/gen_stimulus.tcl), the logic hookup, the logic bench around the model, the block benches and the crossings configuration |
 | scripts | generators, the selfcal bench, the scoring of the macro decks, the kit-rule script, setup and plots |
 | signoff | the configurations, the locked limits and the pending list |
 | tests | the project's own tests (Tcl and Icarus), their cases and the planted faults |
@@ -166,11 +177,11 @@ The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and 
 | --- | --- | --- |
 | clk_cal | in | calibration clock, 100 MHz, asynchronous to clk |
 | rst_n | in | asserted asynchronously, released synchronously in each domain |
-| clk | in | the macro's clkout |
-| dout[14:0] | in | two-flop synchroniser into clk_cal |
+| clk | in | the macro's clkout; every register of this domain takes its falling edge |
+| dout[14:0] | in | captured on the falling edge of clk, and through two flops into clk_cal |
 | cal, trim[74:0] | out | to the macro |
 | cal_done, cal_fault | out | cal_fault: a code ended at 0 or 31, or clk was lost during the search |
 | therm[14:0] | out | zero until release, then dout registered on the falling edge of clk |
-| code[3:0] | out | binary code of therm, registered on the rising edge of clk |
+| code[3:0] | out | binary code of therm, registered on the falling edge of clk |
 
-The input is sampled by the comparators at falling edge n of clk. dout is valid after rising edge n+1, therm is registered at falling edge n+1 and code at rising edge n+2.
+The input is sampled by the comparators at falling edge n of clk. dout is valid after rising edge n+1, therm is registered at falling edge n+1 and code at falling edge n+4, after a three-register encoder.
