@@ -143,7 +143,12 @@ Offset spread read at DC (open)
 
 The model draws its offsets from a spread that the model bench measures at its own corner: thirty chains of mux, preamplifier, trim DAC and TL1 with the kit's mismatch, held at DC with TL1 tracking. At slow that gives 7.75 mV, against the 9.88 mV standard deviation of the selfcal bench's thirty transient draws. TL1's latch pair and the stages after it do not act at DC. Adding TL2, tracking too, gave 13.3 mV, because TL1's gain while it tracks is far below its gain once latched, so TL2's offset was referred to the input through too little gain. The DC figure stays, with the difference stated; it stands in ``signoff/pending`` as model_spread.
 
-Threshold step of the transistors against the DC balance
---------------------------------------------------------
+Threshold step of the transistors against the DC balance (open)
+----------------------------------------------------------------
 
-At typ, slice 8 moves its threshold by 1.76 mV from code 16 to code 15 in the transient bisection, where the preamplifier's DC balance moves by 1.47 mV. The model takes its code-by-code shift from the DC balance and its offset at code 16 from the bisection, so its trimmed thresholds differ from the transistors' by up to 0.56 mV at slow and 0.83 mV at typ (threshold_agreement allows 2 mV). The part of the threshold that the DC balance does not see belongs to the clocked stages.
+The trim DAC bench and the model take the trim step from the preamplifier's DC balance, 1.41 to 1.57 mV from code 16 to 15 over the taps and corners. The transistors' threshold, found by bisection in the model bench, moves further: 1.70 to 1.99 mV at slow, 1.58 to 2.05 mV at typ and 1.76 to 2.64 mV at fast (CI run of a0e8b73), and the selfcal bench's mean step over codes 12 to 20 is 1.84 to 1.91 mV at slow. So the step that bounds the residual offset is above the trim DAC's budget of 1.3 to 1.7 mV, although the trim_step rows, which measure the balance, pass. The clocked stages move the threshold with the trim current by more than the balance shows; the cause is not yet found. The model keeps its offset at code 16 from the bisection and its code-by-code shift from the balance, so its trimmed thresholds differ from the transistors' by up to 1.15 mV at fast. It stands in ``signoff/pending`` as trim_step_threshold.
+
+Model agreement decided by the model's noise
+--------------------------------------------
+
+In the CI run of a0e8b73, threshold_agreement passed at fast with 1.996 mV against 2 mV. The model's calibration votes on decisions that carry its noise estimate (1.02 mV rms at fast, against a step near 2 mV), so at three comparators it ended one code away from the transistors' search, which is silent because ngspice devices make no noise in transient. A one-code difference then costs a whole step, and the figure depended on the noise seed. The model run now compares the transistors with a calibration of the model with its noise off (threshold_error_mv: 0.561, 0.619 and 1.153 mV at slow, typ and fast on that run's parameter files), and prints the comparison with the noise on beside it (threshold_error_noisy_mv: 0.561, 0.832 and 1.996 mV).

@@ -6,6 +6,7 @@
 #        model_bench.tcl --score DIR           write the parameter files from the logs in DIR and print the figures
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts slice_decks.tcl]
 set span_mv 30.0
 set iterations 10
 set spread_slices 30
@@ -16,23 +17,6 @@ proc fail {message} {
 }
 
 # DECK PARTS
-proc supplies {} {
-    return "
-* SUPPLIES, REFERENCES AND BIAS
-vsup vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vrp refp 0 {vrefp}
-rrp refp vrefp 10
-vrn refn 0 {vrefn}
-rrn refn vrefn 10
-xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 humtri_ladder
-iib vbench ibias 20u
-rib vbench ibias 1meg
-cib vbench ibias 1p
-xbias ibias vbn vbt vdd 0 tap7 tap9 humtri_bias
-"
-}
-
 proc deck_head {title header netlist} {
     return "$title\n.include \"$header\"\n.include \"$netlist\"\n"
 }
@@ -46,52 +30,6 @@ set num_threads=1
 
 proc control_tail {} {
     return "* batch mode would run the analysis again after this block\nquit\n.endc\n.end\n"
-}
-
-proc force_code {code} {
-    set text ""
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "\$vdd_level" : "0"}]
-        append text "alter vf$bit dc = $level\n"
-    }
-    return $text
-}
-
-# Bisection of vx over +-span for the input where dout turns to 1, as the selfcal bench finds a
-# threshold. State lives in shell variables, since each tran opens a new plot.
-proc search_block {tap name} {
-    global span_mv iterations
-    set lo [expr {-$span_mv / 1000}]
-    set hi [expr {$span_mv / 1000}]
-    return "
-alter vx dc = $hi
-tran 20p 4.6n
-meas tran decision avg v(dout) from=4.0n to=4.5n
-set top = \"\$&decision\"
-alter vx dc = $lo
-tran 20p 4.6n
-meas tran decision avg v(dout) from=4.0n to=4.5n
-set bottom = \"\$&decision\"
-set low = $lo
-set high = $hi
-repeat $iterations
-  let middle = (\$low + \$high) / 2
-  set middle = \"\$&middle\"
-  alter vx dc = \$middle
-  tran 20p 4.6n
-  meas tran decision avg v(dout) from=4.0n to=4.5n
-  if decision gt \$half_vdd
-    set high = \"\$middle\"
-  else
-    set low = \"\$middle\"
-  end
-end
-let threshold = (\$low + \$high) / 2
-set threshold = \"\$&threshold\"
-let threshold_mv = 1000 * threshold
-echo search $tap $name top \$top bottom \$bottom threshold_mv \$&threshold_mv
-destroy all
-"
 }
 
 # CLOCK DECK
@@ -139,7 +77,7 @@ echo clock \$&slice_ps \$&clkout_ps \$&slice_rise_ps
 # bandwidth from the source to the preamplifier's outputs, and their integrated noise.
 proc front_deck {header netlist} {
     set text [deck_head "humtri model bench, front end of the 15 slices" $header $netlist]
-    append text [supplies]
+    append text [slice_supplies]
     append text "
 vclk clk 0 {vdd}
 vclkb clkb 0 0
@@ -203,17 +141,8 @@ proc apply_code {} {
 proc slice_deck {header netlist tap} {
     set text [deck_head "humtri model bench, slice at tap $tap" $header $netlist]
     append text ".options reltol=1e-4\n"
-    append text [supplies]
-    append text "
-* CLOCKS
-* The slice samples at the falling edges near k ns and updates dout after the rising edges near k + 0.5 ns.
-vclk clksrc 0 pulse(0 {vdd} 0.48n 40p 40p 0.46n 1n)
-rclk clksrc clk 50
-vclkb clkbsrc 0 pulse({vdd} 0 0.48n 40p 40p 0.46n 1n)
-rclkb clkbsrc clkb 50
-cclk clk 0 20f
-cclkb clkb 0 20f
-
+    append text [slice_supplies]
+    append text "[slice_clocks]
 * INPUT
 * vx is the held input less the tap; vsel adds the delay run's overdrives (delta) around the threshold:
 * 30 mV of alternating sign for the samples at 1 to 3 ns, then 1 mV up to 7 ns, each set 0.57 ns ahead.
@@ -255,7 +184,7 @@ destroy all
         append text "dc vx -0.04 0.04 1m\nmeas dc balance when v(xs.pa_p)=v(xs.pa_n)\n"
         append text "let balance_mv = 1000 * balance\necho balance $tap $code \$&balance_mv\ndestroy all\n"
     }
-    append text "\n* THRESHOLD AT CODE 16\n[force_code 16][search_block $tap code16]"
+    append text "\n* THRESHOLD AT CODE 16\n[force_code 16][threshold_search "$tap code16" $::span_mv $::iterations]"
     append text "
 * DECISION DELAY
 alter vx dc = \$threshold
@@ -296,7 +225,7 @@ set code = 16
 alter vcal dc = 0
 echo trimmed $tap code \$code
 [apply_code]"
-    append text [search_block $tap trimmed]
+    append text [threshold_search "$tap trimmed" $::span_mv $::iterations]
     append text [control_tail]
     return $text
 }
@@ -311,7 +240,7 @@ echo trimmed $tap code \$code
 proc spread_deck {header netlist} {
     global spread_slices
     set text [deck_head "humtri model bench, offset spread under mismatch" $header $netlist]
-    append text [supplies]
+    append text [slice_supplies]
     append text "
 vclk clk 0 {vdd}
 vclkb clkb 0 0
@@ -361,23 +290,7 @@ proc mismatch_header {header} {
 
 # RUNS
 proc simulate {name text} {
-    set path [file join $::env(SIGNOFF_DIR) $name.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    set log [file join $::env(SIGNOFF_DIR) $name.log]
-    set here [pwd]
-    cd $::env(SIGNOFF_DIR)
-    set status [catch {exec ngspice -b $path >$log 2>@1}]
-    cd $here
-    if {$status} { fail "ngspice stopped with an error; see $log" }
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
-    foreach pattern {{(?i)^\s*error} {Timestep too small} {simulation\(s\) aborted} {(?i)measure.*failed}} {
-        if {[regexp -line $pattern $output line]} { fail "ngspice: $line; see $log" }
-    }
-    return $output
+    return [run_deck $::env(SIGNOFF_DIR) $name $text]
 }
 
 # SCORE

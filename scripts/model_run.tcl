@@ -167,25 +167,31 @@ if {$record eq ""} {
     set transistor_thresholds {}
     if {$transistors ne "" && [catch {read_transistors $transistors} transistor_thresholds]} { fail $transistor_thresholds }
     set nominal [simulate nominal +run=nominal]
+    # The transistors are silent in transient, so their search is compared with one on the model
+    # with its noise off. The comparison with the model's noise on is printed beside it.
+    set silent [simulate silent +run=nominal +no_noise]
     set drawn [simulate drawn +run=drawn +draw_seed=$draw_seed +samples=4096 +cycles=2007]
     set corner [dict get $nominal corner]
 
     list_comparators nominal $nominal $transistor_thresholds
+    list_comparators silent $silent $transistor_thresholds
     list_comparators drawn $drawn
 
     figure cal_time_ns [dict get $nominal cal_time_ns] %.1f
     figure cal_fault [dict get $nominal cal_fault] %d
     if {$transistors ne ""} {
-        if {[catch {run_thresholds $nominal trimmed} thresholds]} { fail $thresholds }
-        set errors {}
-        set differences {}
-        for {set k 1} {$k <= 15} {incr k} {
-            lassign [dict get $transistor_thresholds $k] transistor_code transistor_threshold
-            lappend errors [expr {1000.0 * ([lindex $thresholds $k-1] - $transistor_threshold)}]
-            lappend differences [expr {[lindex [dict get $nominal trimmed $k] 0] - $transistor_code}]
+        foreach {run suffix} [list $silent "" $nominal _noisy] {
+            if {[catch {run_thresholds $run trimmed} thresholds]} { fail $thresholds }
+            set errors {}
+            set differences {}
+            for {set k 1} {$k <= 15} {incr k} {
+                lassign [dict get $transistor_thresholds $k] transistor_code transistor_threshold
+                lappend errors [expr {1000.0 * ([lindex $thresholds $k-1] - $transistor_threshold)}]
+                lappend differences [expr {[lindex [dict get $run trimmed $k] 0] - $transistor_code}]
+            }
+            figure threshold_error${suffix}_mv [worst_magnitude $errors] %.3f
+            figure code_difference${suffix} [worst_magnitude $differences] %.0f
         }
-        figure threshold_error_mv [worst_magnitude $errors] %.3f
-        figure code_difference [worst_magnitude $differences] %.0f
     }
     figure cal_fault_drawn [dict get $drawn cal_fault] %d
     edge_figures $drawn trimmed ""

@@ -5,6 +5,7 @@
 #        selfcal.tcl --score LOG      print the figures from an ngspice log of the bench
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts slice_decks.tcl]
 # The searches span +-45 mV to 0.044 mV (the architecture asks for at least +-30 mV and 0.1 mV): in
 # one of 30 draws of the drawn slice at slow the threshold at code 20 lay beyond -30 mV.
 set span_mv 45.0
@@ -19,50 +20,6 @@ proc fail {message} {
 }
 
 # DECK
-proc search_block {name} {
-    # Bisection of vx over +-span for the input where dout turns to 1. State lives in shell
-    # variables, since each tran opens a new plot and vectors made with let stay behind in the old one.
-    global span_mv iterations
-    set lo [expr {-$span_mv / 1000}]
-    set hi [expr {$span_mv / 1000}]
-    return "
-alter vx dc = $hi
-tran 20p 4.6n
-meas tran decision avg v(dout) from=4.0n to=4.5n
-set ${name}_top = \"\$&decision\"
-alter vx dc = $lo
-tran 20p 4.6n
-meas tran decision avg v(dout) from=4.0n to=4.5n
-set ${name}_bottom = \"\$&decision\"
-set low = $lo
-set high = $hi
-repeat $iterations
-  let middle = (\$low + \$high) / 2
-  set middle = \"\$&middle\"
-  alter vx dc = \$middle
-  tran 20p 4.6n
-  meas tran decision avg v(dout) from=4.0n to=4.5n
-  if decision > \$half_vdd
-    set high = \"\$middle\"
-  else
-    set low = \"\$middle\"
-  end
-end
-let threshold = 1000 * (\$low + \$high) / 2
-echo search $name top \$${name}_top bottom \$${name}_bottom threshold_mv \$&threshold
-destroy all
-"
-}
-
-proc force_code {code} {
-    set text ""
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        set level [expr {($code >> $bit) & 1 ? "\$vdd_level" : "0"}]
-        append text "alter vf$bit dc = $level\n"
-    }
-    return $text
-}
-
 # Both decks hold the same devices in the same order, so one seed gives them one draw. The
 # logic lives only in the calibration deck, because a d_cosim instance runs a single transient.
 proc deck {header netlist with_logic} {
@@ -77,28 +34,8 @@ proc deck {header netlist with_logic} {
         append text [string map [list {$ROOT/build/cosim/humtri_cal_cosim.vvp} ./humtri_cal_cosim.vvp] [read $cosim]]
         close $cosim
     }
+    append text [slice_supplies][slice_clocks]
     append text "
-* SUPPLIES, REFERENCES AND BIAS
-vsup vdd 0 {vdd}
-vbench vbench 0 {vdd}
-vrp refp 0 {vrefp}
-rrp refp vrefp 10
-vrn refn 0 {vrefn}
-rrn refn vrefn 10
-xladder vrefp vrefn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 humtri_ladder
-iib vbench ibias 20u
-rib vbench ibias 1meg
-cib vbench ibias 1p
-xbias ibias vbn vbt vdd 0 tap7 tap9 humtri_bias
-
-* CLOCKS
-vclk clksrc 0 pulse(0 {vdd} 0.48n 40p 40p 0.46n 1n)
-rclk clksrc clk 50
-vclkb clkbsrc 0 pulse({vdd} 0 0.48n 40p 40p 0.46n 1n)
-rclkb clkbsrc clkb 50
-cclk clk 0 20f
-cclkb clkb 0 20f
-
 * INPUT
 * vx is the input less the tap, held for each search step.
 vx x 0 0
@@ -194,10 +131,10 @@ quit
 
 proc search_deck {header netlist code} {
     set text [deck $header $netlist 0][start_block signature_end_uv]
-    append text [force_code $code][search_block trimmed]
-    append text [force_code 16][search_block code16]
-    append text [force_code 12][search_block code12]
-    append text [force_code 20][search_block code20]
+    append text [force_code $code][threshold_search trimmed $::span_mv $::iterations]
+    append text [force_code 16][threshold_search code16 $::span_mv $::iterations]
+    append text [force_code 12][threshold_search code12 $::span_mv $::iterations]
+    append text [force_code 20][threshold_search code20 $::span_mv $::iterations]
     append text "* batch mode would run the analysis again after this block\nquit\n.endc\n.end\n"
     return $text
 }
@@ -249,30 +186,14 @@ proc score {log_text} {
 }
 
 proc simulate {name text} {
-    set path [file join $::env(SIGNOFF_DIR) $name.sp]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    set log [file join $::env(SIGNOFF_DIR) $name.log]
     # ngspice lowers the case of sim_args, so the logic is linked into the run folder under a plain name.
     set logic [file join $::env(SIGNOFF_DIR) humtri_cal_cosim.vvp]
     if {![file exists $logic]} { file link -symbolic $logic [file join $::root build cosim humtri_cal_cosim.vvp] }
-    set here [pwd]
-    cd $::env(SIGNOFF_DIR)
-    set status [catch {exec ngspice -b $path >$log 2>@1}]
-    cd $here
-    if {$status} { fail "ngspice stopped with an error; see $log" }
-    set channel [open $log]
-    set output [read $channel]
-    close $channel
     # The Icarus shim reports a rollback of the analog time step behind an event it has already taken
     # as an error. The logic then sees that event a few ps late, so these lines are counted, not fatal.
-    set reversals [regexp -all -line {^Error: time reversal \(\S+\) in Icarus Shim VPI!$} $output]
-    set checked [regsub -all -line {^Error: time reversal \(\S+\) in Icarus Shim VPI!$} $output ""]
-    foreach pattern {{(?i)^\s*error} {Timestep too small} {simulation\(s\) aborted}} {
-        if {[regexp -line $pattern $checked line]} { fail "ngspice: $line; see $log" }
-    }
-    incr ::reversals $reversals
+    set reversal {^Error: time reversal \(\S+\) in Icarus Shim VPI!$}
+    set output [run_deck $::env(SIGNOFF_DIR) $name $text [list $reversal]]
+    incr ::reversals [regexp -all -line $reversal $output]
     return $output
 }
 

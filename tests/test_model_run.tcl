@@ -112,7 +112,7 @@ set run_dir [file join $work run]
 file mkdir $run_dir
 exec iverilog -g2012 -o [file join $run_dir nominal.vvp] [file join $root model humtri_adc.sv] \
     [file join $root model tb_model.sv] [file join $root rtl humtri_cal.sv]
-set nominal [exec vvp -n [file join $run_dir nominal.vvp] +params=$dev_params +run=nominal]
+set nominal [exec vvp -n [file join $run_dir nominal.vvp] +params=$dev_params +run=nominal +no_noise]
 set moves {4 0.0008 11 -0.0013}
 set code_moves {3 1 12 -2}
 set transistor_lines {}
@@ -128,9 +128,9 @@ foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] { d
 
 test run-1 {the model run ends cleanly with every figure} -body {
     list $status [lsort [dict keys $figures]]
-} -result {0 {cal_fault cal_fault_drawn cal_time_ns code_difference code_latency_cycles dnl_lsb dnl_untrimmed_lsb enob_bits enob_ideal_bits inl_lsb inl_untrimmed_lsb record_start_ns sinad_db threshold_error_mv tone_amplitude_mv tone_frequency_mhz}}
+} -result {0 {cal_fault cal_fault_drawn cal_time_ns code_difference code_difference_noisy code_latency_cycles dnl_lsb dnl_untrimmed_lsb enob_bits enob_ideal_bits inl_lsb inl_untrimmed_lsb record_start_ns sinad_db threshold_error_mv threshold_error_noisy_mv tone_amplitude_mv tone_frequency_mhz}}
 
-test run-2 {threshold error and code difference against the moved transistor figures} -body {
+test run-2 {threshold error and code difference of the silent run against the moved transistor figures} -body {
     list [dict get $figures threshold_error_mv] [dict get $figures code_difference]
 } -result {1.300 2}
 

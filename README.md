@@ -13,27 +13,35 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit 5f32f13), unless a row says otherwise. The macro decks and the selfcal bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics. signoff marks such rows "met on the schematic" because those undrawn cells are schematics.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit a0e8b73), unless a row says otherwise. Both configurations ended SIGNOFF PASS, with all five planted faults caught. The macro decks, the selfcal bench and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics. signoff marks such rows "met on the schematic" because those undrawn cells are schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same table with each figure's source, and the model's long records.
 
-| row | limit | figure | corner | netlist | status |
+| row | limit | figure | corner | source | status |
 | --- | --- | --- | --- | --- | --- |
 | ramp_typ | at most 1 LSB | 0.029 LSB | typ | extracted slice | met |
 | ramp | at most 1 LSB | 0.089 LSB at slow (typ 0.029, fast 0.030) | every corner | extracted slice | met |
-| recovery | 0 wrong of 60 | 0 (lead 547 to 549 ps, worst tap 4.25 mV off) | slow | extracted slice | met |
+| recovery | 0 wrong of 60 | 0 (lead 547 to 548 ps, worst tap 4.26 mV off) | slow | extracted slice | met |
 | power | at most 14 mW | 13.44 mW (slow 10.51, fast 16.86, not judged) | typ | extracted slice | met |
 | residual_offset, 30 draws | at most 4.7 mV | 3.01 mV | slow | extracted slice | met |
 | trim_in_range, 30 draws | at least 1 code | 1 code (the draw with 26.9 mV before trim) | slow | extracted slice | met, with no margin |
-| offset_before_trim, 30 draws | reported only | 0.07 to 26.9 mV | slow | extracted slice | measured |
+| offset_before_trim, 30 draws | reported only | 0.07 to 26.87 mV | slow | extracted slice | measured |
+| cal_time | at most 1000 ns | 701.6 ns | every corner | model and logic | met |
+| threshold_agreement | at most 2 mV | 1.153 mV at fast (slow 0.561, typ 0.619); with the model's noise on 1.996 mV (printed) | every corner | model against extracted slice | met |
+| dnl (stretch) | at most 0.3 LSB | 0.072 LSB (0.968 with the trim held at code 16) | slow | model | met |
+| enob (stretch) | at least 3.6 bits | 3.766 bits at slow (typ 3.860, fast 3.856) | every corner | model | met |
+| logic_bench | 0 | 0 failed of 46 checks | no corners | logic around the model | met |
+| logic_reset | 0 | 0 unknown outputs | no corners | logic, Icarus | met |
+| flow_violations | 0 | 0 | slow and fast Liberty | routed logic | met |
+| flow_setup | at least 0 ns | 0.031 ns (slow) | slow and fast, 5% derate | routed logic | met |
+| flow_hold | at least 0 ns | 0.113 ns (fast) | slow and fast, 5% derate | routed logic | met |
 | slice_threshold | within 18.75 mV | -0.997 mV worst (1 mV steps of its ramp) | typ, slow, fast | extracted slice | met |
-| slice DRC and LVS | zero errors, match | zero, match; 26.00 x 82.37 um (2151 um^2), 289 fF of wiring | | drawn slice | met |
+| slice DRC and LVS | zero errors, match | zero, match; 26.0 x 82.4 um (2151 um^2), 289 fF of wiring | | drawn slice | met |
 | ramp_mismatch (project) | at most 1 LSB | 0.530 LSB (draw 1), 0.081 LSB (draw 2) | typ | extracted slice | met |
-| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.42 to 1.57 mV | every corner | schematic leaf cells | met |
+| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.415 to 1.566 mV | every corner | schematic leaf cells | met |
+| model_trim_step (project) | at least 1.3 mV | 1.414 mV | slow | model bench, extracted slice | met |
 | chain_decisions (project) | 0 | 0 at typ, slow and fast | all | extracted slice | met |
 | capture_margin (project) | at least 100 ps | 135 ps (typ 302, fast 353, not judged) | slow | extracted slice | met |
-| cal_time, threshold_agreement, dnl, enob | | not measured: the model is not built | | | open |
-| logic_bench, logic_reset, flow_violations, flow_setup, flow_hold | | not measured: the logic bench and flow are not built | | | open |
 
-`signoff/humtri.toml` ended SIGNOFF OPEN (12 of 19 spec items passed; the seven that failed are the unbuilt model, logic bench and flow rows of `signoff/pending`), with its planted fault caught. `signoff/humtri_slice.toml` ended SIGNOFF PASS, with both of its planted faults caught.
+threshold_agreement compares the transistors' search, which is silent because ngspice devices make no noise in transient, with the logic's search on the model with its noise off. With the model's noise estimate on (1.02 mV rms at fast), its calibration ends one code away at three comparators and the figure is 1.996 mV; the model run prints that beside the judged one. Most of what remains is the trim step, which the model takes from the DC balance and which is smaller than the transistors' threshold step (`signoff/pending`, trim_step_threshold).
 
 The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbours differ and a crossed trim bus shows:
 
@@ -44,9 +52,9 @@ The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbou
 
 Three of the thirty slices ended at a code at the end of the trim range (31 or 0), which the logic flags as cal_fault by its design; the bench does not print cal_fault. The ramp's code error stays within the row (0.53 LSB in draw 1), but the trim range is too narrow for the offsets of the drawn slice with its lower preamplifier gain: at slow the 30 selfcal draws reach 26.9 mV before trim against a range of about +-23 mV at tap 8. This stands in `signoff/pending` as trim_range_macro.
 
-The chain bench at slow gives dout valid 443 ps after the slices' rising edge for 50 mV (budget 350 ps, open) and 554 ps for 1 mV from the slice's threshold, which it finds first by bisection (-0.79 mV from tap 8 at code 16). The step bench at slow (`make bench-step CORNER=slow`, slices at taps 1, 8 and 15, leads 0.35 to 0.9 ns) makes no wrong decision; before the preamplifier's loads were widened to 1.8 um it failed the 0.35 and 0.45 ns leads at tap 1.
+`make tone-transistors` (outside CI, commit 5b4ce15, the same circuits) converted 64 coherent samples of a 484 MHz tone on the calibrated macro: 3.739 bits at slow and 3.973 bits at typ, with the tone's amplitude in the codes 0.933 and 0.975 of the input's; the model gave 3.763 and 3.769 bits for the same record length.
 
-That CI run took 2083 s (34.7 min) on 8 cores, over the 30 minutes aimed at. The build and tests took under a minute; the sign-off began with the three convert decks and the recovery deck (1233 to 1603 s each), and gave the other four cores to selfcal's 30 runs, so the two convert_mismatch decks started only 628 s in and ended the run at 2035 s.
+That CI run took 2963 s (49.4 min) on 8 cores, over the 30 minutes aimed at (`signoff/pending`, ci_time). The build and tests took under a minute. The convert and recovery decks ran from the start (19 to 23 min), selfcal's 30 runs and then the three model benches (9.5 min each) and the flow took the other cores, so the two convert_mismatch decks started 16 and 19 min in and ended the checks at 39.7 min; the planted faults then took 9.6 min, most of it the model bench at slow under the replica-tail fault.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -71,7 +79,7 @@ Block benches run one corner at a time, for example `make bench-step CORNER=slow
 
 ## Sign-off
 
-The project needs the `signoff` command (installed on the machine, not part of this repository). It judges every row of the locked limits at the corners given there, in two configurations: `signoff/humtri.toml` (kind models: the macro, the calibration and the project's own rows) and `signoff/humtri_slice.toml` (kind analog: DRC, LVS and the threshold of the extracted slice alone). Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the `signoff` command (installed on the machine, not part of this repository). It judges every row of the locked limits at the corners given there, in two configurations: `signoff/humtri.toml` (kind models: the macro, the calibration, the model, the logic bench and flow, and the project's own rows) and `signoff/humtri_slice.toml` (kind analog: DRC, LVS and the threshold of the extracted slice alone). Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 The project's own rows in `signoff/humtri.toml`:
 
@@ -97,9 +105,9 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 
 | bench | what it runs | CPU time, one corner |
 | --- | --- | --- |
-| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 229.9 ns simulated, scored from 5 ns after cal_done | 21 to 23 min a corner (CI run of 5f32f13, extracted slice) |
-| convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | 23 min a sample |
-| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 278.9 ns simulated; the lead is timed on the source before its 50 ohm | 27 min at slow (CI run of 5f32f13, extracted slice) |
+| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 231.9 ns simulated, scored from 5 ns after cal_done, each code read 4.5 ns after its sampling edge | 19 to 21 min a corner (CI run of a0e8b73, extracted slice) |
+| convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | 20 min a sample |
+| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of a0e8b73, extracted slice) |
 | selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | about 43 CPU min for 30 runs at slow |
 | chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
