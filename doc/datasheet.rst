@@ -106,7 +106,7 @@ In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 
 Results
 -------
 
-Every row of the specification and the project's own rows, from the fresh-clone CI run of commit a0e8b73 (2026-12-25), which ended SIGNOFF PASS on both configurations with all five planted faults caught. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
+Every row of the specification and the project's own rows, from the fresh-clone CI run of commit b406b09 (2026-12-25), which ended SIGNOFF PASS on both configurations with all five planted faults caught. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -122,146 +122,146 @@ Every row of the specification and the project's own rows, from the fresh-clone 
      - 0.029 LSB
      - typ
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - ramp
      - at most 1 LSB
      - 0.089 LSB at slow (typ 0.029, fast 0.030)
      - every corner
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - recovery
      - 0 wrong of 60
      - 0 (lead 547 to 548 ps, worst tap 4.26 mV off)
      - slow
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - power
      - at most 14 mW
      - 13.44 mW (slow 10.51, fast 16.86, not judged)
      - typ
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - residual_offset, 30 draws
      - at most 4.7 mV
      - 3.01 mV
      - slow
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - trim_in_range, 30 draws
      - at least 1 code
      - 1 code
      - slow
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - offset_before_trim, 30 draws
      - reported only
      - 0.07 to 26.87 mV
      - slow
      - transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - cal_time
      - at most 1000 ns
      - 701.6 ns
      - every corner
      - model with the logic
-     - CI a0e8b73
+     - CI b406b09
    * - threshold_agreement
      - at most 2 mV
      - 1.153 mV at fast (slow 0.561, typ 0.619); 1.996 mV with the model's noise on
      - every corner
      - model against transistors, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - dnl (stretch)
      - at most 0.3 LSB
      - 0.072 LSB
      - slow
      - model
-     - CI a0e8b73
+     - CI b406b09
    * - enob (stretch)
      - at least 3.6 bits
      - 3.766 bits at slow (typ 3.860, fast 3.856)
      - every corner
      - model
-     - CI a0e8b73
+     - CI b406b09
    * - logic_bench
      - 0 failed checks
      - 0 of 46
      - no corners
      - logic around the model, Icarus
-     - CI a0e8b73
+     - CI b406b09
    * - logic_reset
      - 0 unknown outputs
      - 0
      - no corners
      - logic, Icarus
-     - CI a0e8b73
+     - CI b406b09
    * - flow_violations
      - 0
      - 0 (router, KLayout DRC, antennas)
      - slow and fast Liberty
      - routed logic
-     - CI a0e8b73
+     - CI b406b09
    * - flow_setup
      - at least 0 ns
      - 0.031 ns (slow)
      - slow and fast Liberty, 5% derate
      - routed logic
-     - CI a0e8b73
+     - CI b406b09
    * - flow_hold
      - at least 0 ns
      - 0.113 ns (fast)
      - slow and fast Liberty, 5% derate
      - routed logic
-     - CI a0e8b73
+     - CI b406b09
    * - slice_threshold
      - within 18.75 mV
      - -0.997 mV worst
      - every corner
      - extracted slice alone
-     - CI a0e8b73
+     - CI b406b09
    * - slice DRC and LVS
      - zero errors, match
      - zero, match; 289 fF of wiring
      - 
      - drawn slice
-     - CI a0e8b73
+     - CI b406b09
    * - ramp_mismatch (project)
      - at most 1 LSB
      - 0.530 and 0.081 LSB (two draws)
      - typ
      - transistors with mismatch, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - trim_step_tap1, _tap8, _tap15 (project)
      - 1.3 to 1.7 mV
      - 1.415 to 1.566 mV
      - every corner
      - schematic leaf cells
-     - CI a0e8b73
+     - CI b406b09
    * - model_trim_step (project)
      - at least 1.3 mV
      - 1.414 mV (1.414 to 1.566 over the 15 taps)
      - slow
      - model bench, extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - chain_decisions (project)
      - 0
      - 0
      - every corner
      - extracted slice
-     - CI a0e8b73
+     - CI b406b09
    * - capture_margin (project)
      - at least 100 ps
      - 135 ps
      - slow
      - extracted slice
-     - CI a0e8b73
+     - CI b406b09
 
 threshold_agreement compares the transistors' search, which ngspice runs without noise, with the logic's search on the model with its noise off. With the model's noise estimate on (1.02 mV rms at fast), its calibration ends one code away from the transistors' at three comparators and the figure is 1.996 mV, which the model run prints beside the judged one. Most of what remains is the trim step: the model takes it from the preamplifier's DC balance (1.41 to 1.57 mV), while the transistors' threshold moves by 1.58 to 2.64 mV from code 16 to 15 over the taps and corners. That larger step is above the trim DAC's budget of 1.3 to 1.7 mV and stands in ``signoff/pending`` as trim_step_threshold.
 
 Offsets before and after trim
 -----------------------------
 
-The selfcal bench calibrates one extracted slice at tap 8 with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), CI run of a0e8b73. Before trim the threshold lies -26.87 to +17.60 mV from the tap (standard deviation 9.88 mV); after trim it lies -1.52 to +3.01 mV, and the worst draw ends one code from the end of the trim range. The search leaves the threshold up to one step above the tap, so the residual is mostly positive.
+The selfcal bench calibrates one extracted slice at tap 8 with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), CI run of b406b09. Before trim the threshold lies -26.87 to +17.60 mV from the tap (standard deviation 9.88 mV); after trim it lies -1.52 to +3.01 mV, and the worst draw ends one code from the end of the trim range. The search leaves the threshold up to one step above the tap, so the residual is mostly positive.
 
 .. image:: offsets_slow.png
 

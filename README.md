@@ -13,7 +13,7 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit a0e8b73), unless a row says otherwise. Both configurations ended SIGNOFF PASS, with all five planted faults caught. The macro decks, the selfcal bench and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics. signoff marks such rows "met on the schematic" because those undrawn cells are schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same table with each figure's source, and the model's long records.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit b406b09), unless a row says otherwise. Both configurations ended SIGNOFF PASS, with all five planted faults caught. The macro decks, the selfcal bench and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics. signoff marks such rows "met on the schematic" because those undrawn cells are schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same table with each figure's source, and the model's long records.
 
 | row | limit | figure | corner | source | status |
 | --- | --- | --- | --- | --- | --- |
@@ -54,7 +54,7 @@ Three of the thirty slices ended at a code at the end of the trim range (31 or 0
 
 `make tone-transistors` (outside CI, commit 5b4ce15, the same circuits) converted 64 coherent samples of a 484 MHz tone on the calibrated macro: 3.739 bits at slow and 3.973 bits at typ, with the tone's amplitude in the codes 0.933 and 0.975 of the input's; the model gave 3.763 and 3.769 bits for the same record length.
 
-That CI run took 2963 s (49.4 min) on 8 cores, over the 30 minutes aimed at (`signoff/pending`, ci_time). The build and tests took under a minute. The convert and recovery decks ran from the start (19 to 23 min), selfcal's 30 runs and then the three model benches (9.5 min each) and the flow took the other cores, so the two convert_mismatch decks started 16 and 19 min in and ended the checks at 39.7 min; the planted faults then took 9.6 min, most of it the model bench at slow under the replica-tail fault.
+That CI run took 2923 s (48.7 min) on 8 cores, over the 30 minutes aimed at (`signoff/pending`, ci_time). The build and tests took under a minute. The convert and recovery decks ran from the start (19 to 23 min); selfcal's 30 runs, then the three model benches (9.5 min each) and the flow took the other cores, so the two convert_mismatch decks started 16 and 20 min in and ended the checks at 39.8 min. The planted faults then took 8.6 min, most of it the model bench at slow under the replica-tail fault. The run before it, of a0e8b73, took 2963 s and gave the same figures except threshold_agreement, which it judged with the model's noise on (1.996 mV at fast).
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
@@ -105,9 +105,9 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 
 | bench | what it runs | CPU time, one corner |
 | --- | --- | --- |
-| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 231.9 ns simulated, scored from 5 ns after cal_done, each code read 4.5 ns after its sampling edge | 19 to 21 min a corner (CI run of a0e8b73, extracted slice) |
+| convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 231.9 ns simulated, scored from 5 ns after cal_done, each code read 4.5 ns after its sampling edge | 19 to 21 min a corner (CI run of b406b09, extracted slice) |
 | convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | 20 min a sample |
-| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of a0e8b73, extracted slice) |
+| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of b406b09, extracted slice) |
 | selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | about 43 CPU min for 30 runs at slow |
 | chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
