@@ -148,6 +148,9 @@ The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and 
 - The Icarus shim reports an error whenever ngspice rolls its analog step back behind an event that it has already passed on. The logic is simulated with a 10 ps tick, which holds every rollback seen inside one tick.
 - Icarus under d_cosim hangs on a port wider than 32 bits, so the logic's output vector leaves the wrapper in four slices.
 - Magic exits 0 after an error in a script, so the layout script catches errors and exits 1 itself.
+- signoff's `at_mean_arrival` needs a register that sees its clock upright. Every register of the logic's clk domain takes the falling edge, so the flow's constraints take code's and therm's output delays from `mean_clock_arrival` instead.
+- KLayout's DRC of the flow's GDS crashed (signal 11) after the extra rules had finished when it ran on two threads under signoff; it runs on one.
+- Icarus 13 accepts `input real` ports, but mishandles `case` on strings, arrays of strings and output arguments into array elements; the model's parser avoids them.
 
 ## Layout of the repository
 
