@@ -54,7 +54,7 @@ Three of the thirty slices ended at a code at the end of the trim range (31 or 0
 
 `make tone-transistors` (outside CI, commit 5b4ce15, the same circuits) converted 64 coherent samples of a 484 MHz tone on the calibrated macro: 3.739 bits at slow and 3.973 bits at typ, with the tone's amplitude in the codes 0.933 and 0.975 of the input's; the model gave 3.763 and 3.769 bits for the same record length.
 
-That CI run took 2923 s (48.7 min) on 8 cores, over the 30 minutes aimed at (`signoff/pending`, ci_time). The build and tests took under a minute. The convert and recovery decks ran from the start (19 to 23 min); selfcal's 30 runs, then the three model benches (9.5 min each) and the flow took the other cores, so the two convert_mismatch decks started 16 and 20 min in and ended the checks at 39.8 min. The planted faults then took 8.6 min, most of it the model bench at slow under the replica-tail fault. The run before it, of a0e8b73, took 2963 s and gave the same figures except threshold_agreement, which it judged with the model's noise on (1.996 mV at fast).
+That CI run took 2923 s (48.7 min) on 8 cores, over the 30 minutes aimed at (`signoff/pending`, ci_time). The build and tests took under a minute. The convert and recovery decks ran from the start (19 to 23 min); selfcal's 30 runs, then the three model benches (9.5 min each) and the flow took the other cores, so the two convert_mismatch decks started 16 and 20 min in and ended the checks at 39.8 min. The planted faults then took 8.6 min, most of it the model bench at slow under the replica-tail fault. The run before it, of a0e8b73, took 2963 s and gave the same figures except threshold_agreement, which it judged with the model's noise on (1.996 mV at fast). The run after it, of d5064aa (documents and the parameter files' first lines only), gave the same table in 3124 s (52.1 min), with the convert_mismatch decks starting 16.7 and 20.3 min in and the faults taking 10.3 min.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints.
 
