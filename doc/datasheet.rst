@@ -101,7 +101,7 @@ Calibration
 
 After reset release the logic raises cal and sets every trim code to 16. It starts the search once it has seen clk running (a request echoed through clk's own synchroniser, four round trips). For each bit from the MSB down it sets the bit, waits 3 clk_cal cycles, counts 8 decisions and clears the bit when more than 4 read 1. It then drops cal and raises cal_done one clk_cal cycle later. therm is released through two flops on clk after that. A reset during the search restarts it, a loss of clk restarts it and sets cal_fault, and a code that ends at 0 or 31 sets cal_fault.
 
-In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 1 GHz clk, cal_done rises 701.6 ns after reset release at typ, slow and fast (the limit is 1 us). The transistor benches run clk_cal at 495 MHz to save time, and their calibration takes about 145 ns.
+In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 1 GHz clk, cal_done rises 701.6 ns after reset release at typ, slow and fast (the limit is 1 us). That is 70.2 clk_cal cycles, where the architecture's sequence counts 64: each round trip of the handshake that detects clk crosses two flops in each domain, so the four trips take several cycles each. The transistor benches run clk_cal at 495 MHz to save time, and cal_done rises 147.9 ns into the convert deck at typ (CI run of b406b09).
 
 Results
 -------

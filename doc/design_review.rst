@@ -49,7 +49,7 @@ Serious findings
      - dout captured on the rising edge of clk, inside the window where the latch changes it at the fast corner.
      - serious
      - dout is registered on the falling edge of clk.
-     - The convert bench at every corner, and the flow's slack at slow and fast, with dout's input delays from the chain bench (at most 375.8 ps after clkout's rising edge at slow, at least 96.6 ps at fast). The flow also showed that the encoder and the release could not work at 1 GHz on half a period, so every register of the clk domain now takes the falling edge and the encoder is pipelined (code at falling edge n+3).
+     - The convert bench at every corner, and the flow's slack at slow and fast, with dout's input delays from the chain bench (at most 375.8 ps after clkout's rising edge at slow, at least 96.6 ps at fast). The flow also showed that the encoder and the release could not work at 1 GHz on half a period, so every register of the clk domain now takes the falling edge and the encoder is pipelined over three registers (code at falling edge n+4).
 
 Second review
 -------------

@@ -114,7 +114,7 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
 | model | command: one slice at each of the 15 taps (the preamplifier's balance at all 32 codes, the threshold at code 16 by bisection, the decision delay at 30 mV and 1 mV, the logic's search on the transistors, the threshold after trim), the 15 slices' front end (AC and .noise from the 50 ohm input), the clock tree's delays, the offset spread of 30 mismatch chains at DC; then the model with the logic in Icarus (scripts/model_run.tcl) | about 9.5 min a corner |
 | logic | command, no corners: the self-checking bench of humtri_cal around the model (46 checks) and the reset test in Icarus | under 30 s |
-| flow | command, no corners: humtri_cal through the kit's stock OpenROAD flow (flow/run_flow.tcl), then OpenSTA at slow and at fast alone with a 5% derate, router and KLayout DRC counts | about 4 min on 2 cores |
+| flow | command, no corners: humtri_cal through the kit's stock OpenROAD flow (flow/run_flow.tcl), then OpenSTA at slow and at fast alone with a 5% derate, router and KLayout DRC counts | 4 to 6 min on 2 cores |
 | tone | the convert macro deck with 64 coherent samples of a 484 MHz tone, outside CI (`make tone-transistors`) | about 25 min a corner |
 | ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree, slice | block benches, outside CI | seconds each |
 
