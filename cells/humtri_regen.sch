@@ -6,15 +6,16 @@ S {}
 E {}
 T {not connected inside} -600 185 0 0 0.2 0.2 {}
 T {clocked tail, on while clk is high;
-6 um so that the extracted latch
-resolves 1 mV within clk high at slow} 100 -300 0 0 0.2 0.2 {}
+9 um, with the wider pairs: the output
+slewed at 2.5 V/ns and took 450 ps
+to flip dout at slow} 100 -300 0 0 0.2 0.2 {}
 T {PMOS input pair, TL2 outputs sit
 near vdd - Vsg, own well to drop
 the body effect} -600 -125 0 0 0.2 0.2 {}
 T {input pair, matched to M2} 240 -125 0 0 0.2 0.2 {}
 T {cross pair, well tied to its
 source to drop the body effect;
-1.2 um, the stack's narrowest device} -600 -40 0 0 0.2 0.2 {}
+2.4 um, so it no longer starves the stack} -600 -40 0 0 0.2 0.2 {}
 T {cross pair, matched to M4} 260 -40 0 0 0.2 0.2 {}
 T {cross pair, holds the
 losing output at vss} -330 190 0 0 0.2 0.2 {}
@@ -93,11 +94,11 @@ N -360 10 -360 50 {}
 N -420 10 -360 10 {}
 N 580 90 640 90 {}
 N -640 240 -580 240 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -280 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -180 -140 0 0 {name=M2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -140 0 1 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -20 0 1 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -20 0 0 {name=M5 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -280 0 0 {name=M1 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -180 -140 0 0 {name=M2 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -140 0 1 {name=M3 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -20 0 1 {name=M4 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -20 0 0 {name=M5 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -140 140 0 1 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 140 140 0 0 {name=M7 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 380 140 0 1 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -9,7 +9,7 @@ set size {
     mux.n       {1    0.13 1}
     mux.p       {6    0.13 4}
     pa.in       {16   0.13 4}
-    pa.load     {1.8  0.13 1}
+    pa.load     {1.8  0.16 1}
     pa.tail     {30   0.5  15}
     dac.unit    {0.5  8    1}
     dac.switch  {0.15 0.13 1}
@@ -18,7 +18,7 @@ set size {
     tl1.clock   {2    0.13 2}
     tl1.tail    {20   0.5  10}
     tl1.load    {1.6  0.5  1}
-    tl1.reset   {1.5  0.13 1}
+    tl1.reset   {1.2  0.13 1}
     tl2.in      {1.5  0.13 2}
     tl2.cross   {1    0.13 2}
     tl2.clock   {4    0.13 2}
@@ -26,9 +26,9 @@ set size {
     tl2.cap     {0.75 0.13 1}
     tl2.diode   {3    0.13 2}
     tl2.pcross  {2.5  0.13 2}
-    rg.clock    {6    0.13 2}
-    rg.in       {3    0.13 2}
-    rg.pcross   {1.2  0.13 1}
+    rg.clock    {9    0.13 2}
+    rg.in       {4.5  0.13 2}
+    rg.pcross   {2.4  0.13 1}
     rg.ncross   {0.4  0.13 2}
     rg.reset    {0.3  0.13 1}
     sr.nin      {1    0.13 1}

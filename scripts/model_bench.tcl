@@ -136,7 +136,7 @@ proc apply_code {} {
 
 # SLICE DECK
 # One slice at tap k on the ladder: the preamplifier's balance point at every trim code (DC), the
-# threshold at code 16 (bisection), the decision delay, the logic's search on the transistors
+# thresholds at codes 16 and 15 (bisection), the decision delay, the logic's search on the transistors
 # (cal high, 8 decisions a bit, majority as in the logic) and the threshold after trim.
 proc slice_deck {header netlist tap} {
     set text [deck_head "humtri model bench, slice at tap $tap" $header $netlist]
@@ -203,6 +203,9 @@ destroy all
 alter vsel dc = 0
 alter vx dc = 0
 
+* THRESHOLD AT CODE 15
+* The model's trim step is the threshold's, which the DC balance below misses by the clocked stages' share.
+[force_code 15][threshold_search "$tap code15" $::span_mv $::iterations]
 * SEARCH ON THE TRANSISTORS
 * As the logic searches: with cal high, each bit is set, three cycles pass, and the bit is cleared
 * when more than 4 of the next 8 decisions read 1.
@@ -349,11 +352,7 @@ proc parse {clock_log front_log spread_log slice_logs} {
                 fail "slice $k: the balance point does not fall from code [expr {$code - 1}] to $code"
             }
         }
-        set middle [lindex $balance 16]
-        set shift {}
-        foreach value $balance { lappend shift [expr {$value - $middle}] }
-        dict set result shift $k $shift
-        foreach name {code16 trimmed} {
+        foreach name {code16 code15 trimmed} {
             if {![regexp -line "^search $k $name top (\\S+) bottom (\\S+) threshold_mv (\\S+)\$" $log -> top bottom threshold]} {
                 fail "slice $k: no search result for $name"
             }
@@ -361,6 +360,16 @@ proc parse {clock_log front_log spread_log slice_logs} {
             if {$top < 0.5 || $bottom > 0.5} { fail "slice $k: the $name threshold lies outside +-$span_mv mV" }
             dict set result $name $k $threshold
         }
+
+        # The DC balance gives the shape of the DAC's 32 levels and the clocked threshold their scale.
+        set middle [lindex $balance 16]
+        set dc_step [expr {[lindex $balance 15] - $middle}]
+        set step [expr {[dict get $result code15 $k] - [dict get $result code16 $k]}]
+        if {$step <= 0} { fail "slice $k: the threshold did not rise from code 16 to 15 ($step mV)" }
+        set shift {}
+        foreach value $balance { lappend shift [expr {($value - $middle) * $step / $dc_step}] }
+        dict set result shift $k $shift
+        dict set result dc_step $k $dc_step
         if {![regexp -line "^delay $k large (\\S+) (\\S+) small (\\S+) (\\S+) (\\S+) (\\S+)\$" $log -> l1 l2 s1 s2 s3 s4]} {
             fail "slice $k: no delays"
         }
@@ -427,12 +436,17 @@ proc transistor_figures {result} {
     set residual 0.0
     set margin 31
     set steps {}
+    set dc_steps {}
+    set systematic {}
     for {set k 1} {$k <= 15} {incr k} {
         set residual [expr {max($residual, abs([dict get $result trimmed $k]))}]
         set code [dict get $result code $k]
         set margin [expr {min($margin, $code, 31 - $code)}]
         set shift [dict get $result shift $k]
-        lappend steps [expr {[lindex $shift 15] - [lindex $shift 16]}]
+        set step [expr {[lindex $shift 15] - [lindex $shift 16]}]
+        lappend steps $step
+        lappend dc_steps [dict get $result dc_step $k]
+        lappend systematic [expr {abs([dict get $result code16 $k]) / $step}]
     }
     set noise {}
     set bandwidth {}
@@ -447,6 +461,9 @@ proc transistor_figures {result} {
         transistor_trim_margin $margin \
         trim_step_min_mv [format %.3f [tcl::mathfunc::min {*}$steps]] \
         trim_step_max_mv [format %.3f [tcl::mathfunc::max {*}$steps]] \
+        trim_step_dc_min_mv [format %.3f [tcl::mathfunc::min {*}$dc_steps]] \
+        trim_step_dc_max_mv [format %.3f [tcl::mathfunc::max {*}$dc_steps]] \
+        offset_code16_max_steps [format %.3f [tcl::mathfunc::max {*}$systematic]] \
         offset_spread_mv [format %.3f [dict get $result spread]] \
         noise_max_mv [format %.4f [tcl::mathfunc::max {*}$noise]] \
         bandwidth_min_ghz [format %.3f [tcl::mathfunc::min {*}$bandwidth]] \

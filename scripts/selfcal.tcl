@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Selfcal bench: one slice at tap 8 with one mismatch draw, searched before and after the logic trims it.
+# Selfcal bench: one slice with one mismatch draw, searched before and after the logic trims it.
 #
 # usage: selfcal.tcl                  run under signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST set)
 #        selfcal.tcl --score LOG      print the figures from an ngspice log of the bench
@@ -22,7 +22,7 @@ proc fail {message} {
 # DECK
 # Both decks hold the same devices in the same order, so one seed gives them one draw. The
 # logic lives only in the calibration deck, because a d_cosim instance runs a single transient.
-proc deck {header netlist with_logic} {
+proc deck {header netlist with_logic tap} {
     global root clk_cal_period
     set text "humtri selfcal bench\n"
     # The netlist holds the slice as signoff gives it: extracted, or its schematic under --schematic.
@@ -39,7 +39,7 @@ proc deck {header netlist with_logic} {
 * INPUT
 * vx is the input less the tap, held for each search step.
 vx x 0 0
-bstim stim 0 v = v(tap8) + v(x)
+bstim stim 0 v = v(tap$tap) + v(x)
 rvin stim vin 50
 
 * CONTROL
@@ -52,14 +52,9 @@ vf2 f2 0 0
 vf1 f1 0 0
 vf0 f0 0 0
 bcal cal 0 v = v(mode) > 0.5 ? v(lcal) : 0
-btrim4 trim4 0 v = v(mode) > 0.5 ? v(ltrim39) : v(f4)
-btrim3 trim3 0 v = v(mode) > 0.5 ? v(ltrim38) : v(f3)
-btrim2 trim2 0 v = v(mode) > 0.5 ? v(ltrim37) : v(f2)
-btrim1 trim1 0 v = v(mode) > 0.5 ? v(ltrim36) : v(f1)
-btrim0 trim0 0 v = v(mode) > 0.5 ? v(ltrim35) : v(f0)
-
+[trim_sources $tap]
 * SLICE
-xs vin tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
+xs vin tap$tap cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
 xld ld dout vbench 0 sg13g2_inv_1
 cwd dout 0 10f
 "
@@ -76,10 +71,32 @@ xlogic clk clk_cal rst_n[string repeat " dout" 15] lcal"
         append text " code0 code1 code2 code3 humtri_cal_logic params: vdd={vdd}\n"
     } else {
         append text "rlcal lcal 0 1meg\n"
-        foreach bit {39 38 37 36 35} { append text "rltrim$bit ltrim$bit 0 1meg\n" }
+        foreach bit [trim_bits $tap] { append text "rltrim$bit ltrim$bit 0 1meg\n" }
     }
-    append text ".save v(dout) v(cal_done) v(cal_fault) v(ltrim39) v(ltrim38) v(ltrim37) v(ltrim36) v(ltrim35) v(xs.pa_p) v(xs.pa_n) v(vdd)\n"
+    append text ".save v(dout) v(cal_done) v(cal_fault)"
+    foreach bit [trim_bits $tap] { append text " v(ltrim$bit)" }
+    append text " v(xs.pa_p) v(xs.pa_n) v(vdd)\n"
     return $text
+}
+
+# Comparator k takes trim[5k-1:5k-5], MSB first.
+proc trim_bits {tap} {
+    set top [expr {5 * $tap - 1}]
+    return [list $top [expr {$top - 1}] [expr {$top - 2}] [expr {$top - 3}] [expr {$top - 4}]]
+}
+
+proc trim_sources {tap} {
+    set text ""
+    foreach bit [trim_bits $tap] position {4 3 2 1 0} {
+        append text "btrim$position trim$position 0 v = v(mode) > 0.5 ? v(ltrim$bit) : v(f$position)\n"
+    }
+    return $text
+}
+
+# The draws are spread over the taps at both ends of the ladder and the middle, one tap a seed.
+proc sample_tap {seed} {
+    if {![string is integer -strict $seed]} { fail "seed '$seed' is not an integer" }
+    return [lindex {1 8 15} [expr {$seed % 3}]]
 }
 
 proc start_block {signature} {
@@ -97,10 +114,10 @@ destroy all
 "
 }
 
-proc calibration_deck {header netlist} {
+proc calibration_deck {header netlist tap} {
     global cal_stop
     set at [expr {[string trimright $cal_stop n] - 1}]n
-    set text [deck $header $netlist 1]
+    set text [deck $header $netlist 1 $tap]
     # d_cosim runs one analysis only, so the draw signature comes from the transient's first point.
     append text "
 .control
@@ -116,11 +133,11 @@ meas tran done_level find v(cal_done) at=$at
 meas tran fault_level find v(cal_fault) at=$at
 let trimmed = 0
 "
-    foreach {bit weight} {39 16 38 8 37 4 36 2 35 1} {
+    foreach bit [trim_bits $tap] weight {16 8 4 2 1} {
         append text "meas tran bit$bit find v(ltrim$bit) at=$at\n"
         append text "if bit$bit > half_vdd\n  let trimmed = trimmed + $weight\nend\n"
     }
-    append text "echo calibration done \$&done_level fault \$&fault_level code \$&trimmed
+    append text "echo calibration tap $tap done \$&done_level fault \$&fault_level code \$&trimmed
 * batch mode would run the analysis again after this block
 quit
 .endc
@@ -129,8 +146,8 @@ quit
     return $text
 }
 
-proc search_deck {header netlist code} {
-    set text [deck $header $netlist 0][start_block signature_end_uv]
+proc search_deck {header netlist code tap} {
+    set text [deck $header $netlist 0 $tap][start_block signature_end_uv]
     append text [force_code $code][threshold_search trimmed $::span_mv $::iterations]
     append text [force_code 16][threshold_search code16 $::span_mv $::iterations]
     append text [force_code 12][threshold_search code12 $::span_mv $::iterations]
@@ -153,9 +170,10 @@ proc score {log_text} {
         if {$top < 0.5 || $bottom > 0.5} { fail "search $name: the threshold lies outside +-$span_mv mV" }
         set thresholds($name) $threshold
     }
-    if {![regexp -line {^calibration done (\S+) fault (\S+) code (\S+)$} $log_text -> done fault code]} {
+    if {![regexp -line {^calibration tap (\S+) done (\S+) fault (\S+) code (\S+)$} $log_text -> tap done fault code]} {
         fail "no calibration result"
     }
+    if {$tap ni {1 8 15}} { fail "calibration at tap '$tap', which the bench never uses" }
     foreach value [list $done $fault $code] {
         if {![string is double -strict $value]} { fail "calibration: '$value' is not a number" }
     }
@@ -174,7 +192,9 @@ proc score {log_text} {
     if {$step <= 0} { fail "a higher code did not lower the threshold (step $step mV)" }
     set before $thresholds(code16)
     return [list \
+        tap $tap \
         offset_before_trim_mv [format %.4f [expr {abs($before)}]] \
+        offset_before_trim_steps [format %.4f [expr {$before / $step}]] \
         residual_offset_mv [format %.4f [expr {abs($thresholds(trimmed))}]] \
         trim_end_margin [expr {min($code, 31 - $code)}] \
         trim_code $code \
@@ -207,12 +227,14 @@ proc main {} {
         foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
             if {![info exists ::env($name)]} { fail "$name is not set" }
         }
-        set first [simulate calibration [calibration_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST)]]
-        if {![regexp -line {^calibration done \S+ fault \S+ code (\S+)$} $first -> code] || ![string is double -strict $code]} {
+        if {![info exists ::env(SIGNOFF_SEED)]} { fail "SIGNOFF_SEED is not set" }
+        set tap [sample_tap $::env(SIGNOFF_SEED)]
+        set first [simulate calibration [calibration_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $tap]]
+        if {![regexp -line {^calibration tap \S+ done \S+ fault \S+ code (\S+)$} $first -> code] || ![string is double -strict $code]} {
             fail "no calibration result"
         }
         set code [expr {int(round($code))}]
-        set text $first[simulate search [search_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $code]]
+        set text $first[simulate search [search_deck $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $code $tap]]
     }
     foreach {name value} [score $text] { puts "$name = $value" }
     puts "cosim_time_reversals = $::reversals"

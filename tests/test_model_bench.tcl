@@ -7,9 +7,9 @@ source [file join $here .. scripts model_bench.tcl]
 proc fail {message} { error $message }
 
 # SYNTHETIC LOGS
-# Slice k: tap 0.75 + k * 0.01875 V, threshold at code 16 of -0.5 mV, balance falling by 1.5 mV a
-# code (2.0 mV from 16 to 15 at tap 4), trimmed to code 15 at +1.0 mV. delays: {large1 large2} and
-# {small1 ... small4} in ps.
+# Slice k: tap 0.75 + k * 0.01875 V, threshold at code 16 of -0.5 mV and at code 15 of +1.3 mV
+# (+1.9 mV at tap 4), balance falling by 1.5 mV a code (2.0 mV from 16 to 15 at tap 4), trimmed to
+# code 15 at +1.0 mV. delays: {large1 large2} and {small1 ... small4} in ps.
 proc slice_log {k {delays {300 320 380 340 350 330}} {drop ""}} {
     set text "tap $k [expr {0.75 + $k * 0.01875}]\n"
     for {set code 0} {$code < 32} {incr code} {
@@ -18,6 +18,7 @@ proc slice_log {k {delays {300 320 380 340 350 330}} {drop ""}} {
         append text "balance $k $code $balance\n"
     }
     append text "search $k code16 top 1.2 bottom 0.0 threshold_mv -0.5\n"
+    append text "search $k code15 top 1.2 bottom 0.0 threshold_mv [expr {$k == 4 ? 1.9 : 1.3}]\n"
     append text "delay $k large [lrange $delays 0 1] small [lrange $delays 2 5]\n"
     foreach weight {16 8 4 2 1} { append text "vote $k $weight 16 8\n" }
     append text "trimmed $k code 15\nsearch $k trimmed top 1.2 bottom 0.0 threshold_mv 1.0\n"
@@ -52,12 +53,17 @@ test parse-1 {offset, shift from code 16, noise referred by the gain, bandwidth 
     set r [parse $clock_log [front_log] [spread_log] [slice_logs]]
     list [dict get $r code16 1] [lindex [dict get $r shift 1] 15] [lindex [dict get $r shift 1] 16] \
          [dict get $r noise 1] [dict get $r bandwidth 1] [dict get $r code 1] [dict get $r clock]
-} -result {-0.5 1.5 0.0 0.5 1.5 15 {400.0 600.0}}
+} -result {-0.5 1.8 0.0 0.5 1.5 15 {400.0 600.0}}
+
+test parse-4 {the DC shape is scaled to the threshold's step: 16 codes of 1.5 mV become 28.8 mV} -body {
+    set r [parse $clock_log [front_log] [spread_log] [slice_logs]]
+    list [format %.3f [lindex [dict get $r shift 1] 0]] [format %.3f [lindex [dict get $r shift 4] 0]] [dict get $r dc_step 4]
+} -result {28.800 29.400 2.0}
 
 test parse-2 {a larger step at one tap is kept at that tap only} -body {
     set r [parse $clock_log [front_log] [spread_log] [slice_logs]]
-    list [lindex [dict get $r shift 4] 15] [lindex [dict get $r shift 5] 15]
-} -result {2.0 1.5}
+    list [format %.2f [lindex [dict get $r shift 4] 15]] [format %.2f [lindex [dict get $r shift 5] 15]]
+} -result {2.40 1.80}
 
 test parse-3 {the spread is the sample deviation of the draws: +-4 mV alternating gives 4.07} -body {
     format %.3f [dict get [parse $clock_log [front_log] [spread_log] [slice_logs]] spread]
@@ -72,7 +78,26 @@ test delay-1 {the delay is the later large one, and tau comes from the latest sm
 test figures-1 {the transistor figures pick the worst tap} -body {
     set f [transistor_figures [parse $clock_log [front_log] [spread_log] [slice_logs]]]
     list [dict get $f trim_step_min_mv] [dict get $f trim_step_max_mv] [dict get $f transistor_residual_mv] [dict get $f transistor_trim_margin]
-} -result {1.500 2.000 1.000 15}
+} -result {1.800 2.400 1.000 15}
+
+test figures-2 {the DC steps are printed beside the threshold's} -body {
+    set f [transistor_figures [parse $clock_log [front_log] [spread_log] [slice_logs]]]
+    list [dict get $f trim_step_dc_min_mv] [dict get $f trim_step_dc_max_mv]
+} -result {1.500 2.000}
+
+test figures-3 {the offset at code 16 in steps is the worst tap's, whichever tap it is} -body {
+    set logs [slice_logs]
+    set a [transistor_figures [parse $clock_log [front_log] [spread_log] \
+        [lreplace $logs 1 1 [string map {"threshold_mv -0.5" "threshold_mv -0.9"} [lindex $logs 1]]]]]
+    set b [transistor_figures [parse $clock_log [front_log] [spread_log] \
+        [lreplace $logs 13 13 [string map {"threshold_mv -0.5" "threshold_mv 0.2" "threshold_mv 1.3" "threshold_mv 1.0"} [lindex $logs 13]]]]]
+    list [dict get $a offset_code16_max_steps] [dict get $b offset_code16_max_steps]
+} -result {0.409 0.278}
+
+test step-1 {a threshold that falls from code 16 to 15 fails} -body {
+    set logs [slice_logs]
+    parse $clock_log [front_log] [spread_log] [lreplace $logs 2 2 [string map {"threshold_mv 1.3" "threshold_mv -1.3"} [lindex $logs 2]]]
+} -returnCodes error -match glob -result {slice 3: the threshold did not rise*}
 
 # BAD INPUT
 test missing-1 {a slice without its code-16 search fails} -body {

@@ -28,6 +28,28 @@ test known-1 {step, offset before trim, residual and margin of a known log} -bod
     list [dict get $f trim_step_mv] [dict get $f offset_before_trim_mv] [dict get $f residual_offset_mv] [dict get $f trim_end_margin]
 } -result {2.0500 11.2800 0.5000 9}
 
+test steps-1 {the offset before trim in the draw's own steps keeps its sign} -body {
+    list [dict get [figures [case]] offset_before_trim_steps] [dict get [figures [case]] tap]
+} -result {-5.5024 8}
+
+test steps-2 {a draw with twice the step reads half the steps} -body {
+    dict get [figures [string map {"threshold_mv -3.08" "threshold_mv 4.92" "threshold_mv -19.48" "threshold_mv -27.88"} [case]]] offset_before_trim_steps
+} -result -2.7512
+
+test taps-1 {consecutive seeds take taps 8, 15 and 1} -body {
+    set result {}
+    foreach seed {1 2 3 30} { lappend result [exec tclsh << "source $script; puts \[sample_tap $seed\]"] }
+    set result
+} -result {8 15 1 1}
+
+test taps-2 {a seed that is not a number fails} -body {
+    exec tclsh << "source $script; sample_tap 3x"
+} -returnCodes error -match glob -result {*not an integer*}
+
+test taps-3 {a log from a tap the bench never uses fails} -body {
+    exec tclsh $script --score [makeFile [string map {"calibration tap 8" "calibration tap 9"} [case]] tap.log]
+} -returnCodes error -match glob -result {*tap '9'*}
+
 test sign-1 {a positive residual reads the same as a negative one} -body {
     dict get [figures [string map {"threshold_mv -0.5" "threshold_mv 0.5"} [case]]] residual_offset_mv
 } -result 0.5000
