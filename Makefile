@@ -76,7 +76,7 @@ clean:
 # at typ and fast, outside CI. Results go to build/crossings/results.txt, one line a run. Each run has
 # its own folder under build/crossings, so runs can go side by side with each other and with other
 # benches. CROSSING_FLAGS=--schematic runs them on the schematic slice.
-CROSSING_BENCHES := ladder inmux preamp trimdac bias frontend tl1 tl2 regen chain step kick clktree slice
+CROSSING_BENCHES := ladder inmux preamp trimdac trimstep bias frontend tl1 tl2 regen chain step kick clktree slice
 CROSSING_CORNERS := slow ff_low ss_bcs ff_wcs
 CROSSINGS := benches/crossings/crossings.toml
 

@@ -1,4 +1,4 @@
-humtri latch chain bench: one slice at tap 8, 1 mV and 50 mV input-referred overdrives of alternating sign
+humtri latch chain bench: slices at taps 1, 8 and 15, overdrives of 1, 30 and 50 mV of alternating sign from each threshold
 .param vdd=1.2 vrefp=1.05 vrefn=0.75
 .include spice/humtri_slice.spice
 
@@ -16,7 +16,7 @@ cib vbench ibias 1p
 xbias ibias vbn vbt vdd 0 tap7 tap9 humtri_bias
 
 * CLOCKS
-* The slice's clk rises at k + 0.5 ns and falls, sampling, at k + 1 ns. clkout is the macro's
+* The slices' clk rises at k + 0.5 ns and falls, sampling, at k + 1 ns. clkout is the macro's
 * buffered copy of a slice clock, on whose falling edge the logic registers dout.
 vclk clksrc 0 pulse(0 {vdd} 0.48n 40p 40p 0.46n 1n)
 rclk clksrc clk 50
@@ -35,211 +35,271 @@ vt2 trim2 0 0
 vt1 trim1 0 0
 vt0 trim0 0 0
 
-* INPUT
-* The overdrives are input-referred: they are taken from the slice's threshold, which a bisection of
-* a held input finds first (vofs). At code 16 the threshold lies about half a trim step below the tap,
-* so an overdrive taken from the tap would be 1.75 mV on one side and 0.25 mV on the other.
-* Sample k sees the threshold plus an overdrive that changes sign every cycle, set 0.6 ns before its
-* edge: 10 samples at 1 mV, then 4 at 50 mV, after one at -50 mV. vsel holds the overdrive off
-* during the search.
-vofs ofs 0 0
+* INPUTS
+* The overdrives are input-referred: each slice's own threshold, which a bisection of its held input
+* finds first (vofs), is added to its tap. At code 16 the threshold lies about half a trim step below
+* the tap, so an overdrive taken from the tap would be 1.75 mV on one side and 0.25 mV on the other.
+* vsel holds the overdrives off during the search.
 vsel sel 0 0
-bstim stim 0 v = v(tap8) + v(ofs) + v(sel) * v(delta)
-rvin stim vin 50
-vdelta delta 0 pwl(
-+ 0.000n -0.050000 3.400n -0.050000 3.430n 0.001000 4.400n 0.001000
-+ 4.430n -0.001000 5.400n -0.001000 5.430n 0.001000 6.400n 0.001000
-+ 6.430n -0.001000 7.400n -0.001000 7.430n 0.001000 8.400n 0.001000
-+ 8.430n -0.001000 9.400n -0.001000 9.430n 0.001000 10.400n 0.001000
-+ 10.430n -0.001000 11.400n -0.001000 11.430n 0.001000 12.400n 0.001000
-+ 12.430n -0.001000 13.400n -0.001000 13.430n 0.050000 14.400n 0.050000
-+ 14.430n -0.050000 15.400n -0.050000 15.430n 0.050000 16.400n 0.050000
-+ 16.430n -0.050000)
+vofs1 ofs1 0 0
+bstim1 stim1 0 v = v(tap1) + v(ofs1) + v(sel) * v(delta)
+rvin1 stim1 vin1 50
+vofs8 ofs8 0 0
+bstim8 stim8 0 v = v(tap8) + v(ofs8) + v(sel) * v(delta)
+rvin8 stim8 vin8 50
+vofs15 ofs15 0 0
+bstim15 stim15 0 v = v(tap15) + v(ofs15) + v(sel) * v(delta)
+rvin15 stim15 vin15 50
 
-xs vin tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout vdd 0 humtri_slice
-xld ld dout vbench 0 sg13g2_inv_1
-cwd dout 0 10f
+* OVERDRIVES
+* Each level is set 0.6 ns before its sampling edge, and the sign changes every cycle, so dout
+* crosses in every cycle. After -50 mV held for the edges at 1 to 3 ns, the edges at 4 to 18 ns see
+* (mV): +30 -1 +30 -1 +1 -30 +1 -30 +1 -1 +50 -50 +50 -1 +1. A 1 mV sample after a 30 mV one of
+* the other sign is the slowest decision, because the preamplifier and TL1 still carry the last one.
+vdelta delta 0 pwl(
++ 0.000n -0.050 3.400n -0.050 3.430n 0.030 4.400n 0.030
++ 4.430n -0.001 5.400n -0.001 5.430n 0.030 6.400n 0.030
++ 6.430n -0.001 7.400n -0.001 7.430n 0.001 8.400n 0.001
++ 8.430n -0.030 9.400n -0.030 9.430n 0.001 10.400n 0.001
++ 10.430n -0.030 11.400n -0.030 11.430n 0.001 12.400n 0.001
++ 12.430n -0.001 13.400n -0.001 13.430n 0.050 14.400n 0.050
++ 14.430n -0.050 15.400n -0.050 15.430n 0.050 16.400n 0.050
++ 16.430n -0.001 17.400n -0.001 17.430n 0.001)
+
+* SLICES
+* Each slice's supply comes through its own ammeter.
+vam1 vdd vdd1 0
+xs1 vin1 tap1 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout1 vdd1 0 humtri_slice
+xld1 ld1 dout1 vbench 0 sg13g2_inv_1
+cwd1 dout1 0 10f
+vam8 vdd vdd8 0
+xs8 vin8 tap8 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout8 vdd8 0 humtri_slice
+xld8 ld8 dout8 vbench 0 sg13g2_inv_1
+cwd8 dout8 0 10f
+vam15 vdd vdd15 0
+xs15 vin15 tap15 cal trim4 trim3 trim2 trim1 trim0 clk clkb vbn vbt dout15 vdd15 0 humtri_slice
+xld15 ld15 dout15 vbench 0 sg13g2_inv_1
+cwd15 dout15 0 10f
 
 .control
 set num_threads=1
-save v(dout) v(clk) v(clkout) v(vdd) i(vsup)
+save v(dout1) v(dout8) v(dout15) v(clk) v(clkout) v(vdd) i(vam1) i(vam8) i(vam15)
 
-* THRESHOLD
-* Bisection of the held input over +-30 mV around the tap, 10 steps to 0.06 mV, as the selfcal bench
-* finds a threshold. The bounds live in shell variables, since each tran opens a new plot.
-set low = -0.030
-set high = 0.030
-repeat 10
-  let middle = ($low + $high) / 2
-  set middle = "$&middle"
-  alter vofs dc = $middle
-  tran 20p 4.6n
-  meas tran supply find v(vdd) at=2n
-  meas tran decision avg v(dout) from=4.0n to=4.5n
-  if decision gt supply / 2
-    set high = "$middle"
-  else
-    set low = "$middle"
-  end
+* ENDS OF THE SPAN
+alter vofs1 dc = 0.030
+alter vofs8 dc = 0.030
+alter vofs15 dc = 0.030
+tran 20p 4.6n
+meas tran supply find v(vdd) at=2n
+let half = supply / 2
+set half_vdd = "$&half"
+meas tran top1 avg v(dout1) from=4.0n to=4.5n
+meas tran top8 avg v(dout8) from=4.0n to=4.5n
+meas tran top15 avg v(dout15) from=4.0n to=4.5n
+let misread = (top1 lt half) + (top8 lt half) + (top15 lt half)
+if misread gt 0
+  echo Error: a slice reads 0 at +30 mV from its tap
+  quit
 end
-let threshold = ($low + $high) / 2
-set threshold = "$&threshold"
-let threshold_from_tap_mv = 1000 * threshold
-print threshold_from_tap_mv
+destroy all
+alter vofs1 dc = -0.030
+alter vofs8 dc = -0.030
+alter vofs15 dc = -0.030
+tran 20p 4.6n
+meas tran bottom1 avg v(dout1) from=4.0n to=4.5n
+meas tran bottom8 avg v(dout8) from=4.0n to=4.5n
+meas tran bottom15 avg v(dout15) from=4.0n to=4.5n
+let misread = (bottom1 gt $half_vdd) + (bottom8 gt $half_vdd) + (bottom15 gt $half_vdd)
+if misread gt 0
+  echo Error: a slice reads 1 at -30 mV from its tap
+  quit
+end
+destroy all
+
+* THRESHOLDS
+* Ten steps over +-30 mV leave 0.059 mV between the bounds, as the selfcal bench finds a threshold.
+* The bounds are kept in shell variables because every tran opens a new plot.
+set low1 = -0.030
+set high1 = 0.030
+set low8 = -0.030
+set high8 = 0.030
+set low15 = -0.030
+set high15 = 0.030
+repeat 10
+  let middle1 = ($low1 + $high1) / 2
+  set middle1 = "$&middle1"
+  let middle8 = ($low8 + $high8) / 2
+  set middle8 = "$&middle8"
+  let middle15 = ($low15 + $high15) / 2
+  set middle15 = "$&middle15"
+  alter vofs1 dc = $middle1
+  alter vofs8 dc = $middle8
+  alter vofs15 dc = $middle15
+  tran 20p 4.6n
+  meas tran decision1 avg v(dout1) from=4.0n to=4.5n
+  meas tran decision8 avg v(dout8) from=4.0n to=4.5n
+  meas tran decision15 avg v(dout15) from=4.0n to=4.5n
+  if decision1 gt $half_vdd
+    set high1 = "$middle1"
+  else
+    set low1 = "$middle1"
+  end
+  if decision8 gt $half_vdd
+    set high8 = "$middle8"
+  else
+    set low8 = "$middle8"
+  end
+  if decision15 gt $half_vdd
+    set high15 = "$middle15"
+  else
+    set low15 = "$middle15"
+  end
+  destroy all
+end
+let threshold1 = ($low1 + $high1) / 2
+set threshold1 = "$&threshold1"
+let threshold8 = ($low8 + $high8) / 2
+set threshold8 = "$&threshold8"
+let threshold15 = ($low15 + $high15) / 2
+set threshold15 = "$&threshold15"
+let threshold_from_tap_mv_tap1 = 1000 * $threshold1
+let threshold_from_tap_mv_tap8 = 1000 * $threshold8
+let threshold_from_tap_mv_tap15 = 1000 * $threshold15
+print threshold_from_tap_mv_tap1 threshold_from_tap_mv_tap8 threshold_from_tap_mv_tap15
 
 * CHAIN
-alter vofs dc = $threshold
+alter vofs1 dc = $threshold1
+alter vofs8 dc = $threshold8
+alter vofs15 dc = $threshold15
 alter vsel dc = 1
 tran 5p 20n
 meas tran supply find v(vdd) at=2n
 let half = supply / 2
 
-* DECISIONS
-* Sample k is decided after the rising edge at k + 1.5 ns and registered on clkout's falling edge
-* after it. dout must have settled at its new level by then, or the decision counts as late.
-meas tran rise1 when v(clk)=half rise=1 td=4.30n
-meas tran capture1 when v(clkout)=half fall=1 td=4.50n
-meas tran valid1 when v(dout)=half rise=1 td=4.30n
-meas tran level1 find v(dout) at=capture1
-let late1 = abs((level1 gt half) - 1)
-let valid_ps1 = (valid1 - rise1) * 1e12
-let margin_ps1 = (capture1 - valid1) * 1e12
-meas tran rise2 when v(clk)=half rise=1 td=5.30n
-meas tran capture2 when v(clkout)=half fall=1 td=5.50n
-meas tran valid2 when v(dout)=half fall=1 td=5.30n
-meas tran level2 find v(dout) at=capture2
-let late2 = abs((level2 gt half) - 0)
-let valid_ps2 = (valid2 - rise2) * 1e12
-let margin_ps2 = (capture2 - valid2) * 1e12
-meas tran rise3 when v(clk)=half rise=1 td=6.30n
-meas tran capture3 when v(clkout)=half fall=1 td=6.50n
-meas tran valid3 when v(dout)=half rise=1 td=6.30n
-meas tran level3 find v(dout) at=capture3
-let late3 = abs((level3 gt half) - 1)
-let valid_ps3 = (valid3 - rise3) * 1e12
-let margin_ps3 = (capture3 - valid3) * 1e12
-meas tran rise4 when v(clk)=half rise=1 td=7.30n
-meas tran capture4 when v(clkout)=half fall=1 td=7.50n
-meas tran valid4 when v(dout)=half fall=1 td=7.30n
-meas tran level4 find v(dout) at=capture4
-let late4 = abs((level4 gt half) - 0)
-let valid_ps4 = (valid4 - rise4) * 1e12
-let margin_ps4 = (capture4 - valid4) * 1e12
-meas tran rise5 when v(clk)=half rise=1 td=8.30n
-meas tran capture5 when v(clkout)=half fall=1 td=8.50n
-meas tran valid5 when v(dout)=half rise=1 td=8.30n
-meas tran level5 find v(dout) at=capture5
-let late5 = abs((level5 gt half) - 1)
-let valid_ps5 = (valid5 - rise5) * 1e12
-let margin_ps5 = (capture5 - valid5) * 1e12
-meas tran rise6 when v(clk)=half rise=1 td=9.30n
-meas tran capture6 when v(clkout)=half fall=1 td=9.50n
-meas tran valid6 when v(dout)=half fall=1 td=9.30n
-meas tran level6 find v(dout) at=capture6
-let late6 = abs((level6 gt half) - 0)
-let valid_ps6 = (valid6 - rise6) * 1e12
-let margin_ps6 = (capture6 - valid6) * 1e12
-meas tran rise7 when v(clk)=half rise=1 td=10.30n
-meas tran capture7 when v(clkout)=half fall=1 td=10.50n
-meas tran valid7 when v(dout)=half rise=1 td=10.30n
-meas tran level7 find v(dout) at=capture7
-let late7 = abs((level7 gt half) - 1)
-let valid_ps7 = (valid7 - rise7) * 1e12
-let margin_ps7 = (capture7 - valid7) * 1e12
-meas tran rise8 when v(clk)=half rise=1 td=11.30n
-meas tran capture8 when v(clkout)=half fall=1 td=11.50n
-meas tran valid8 when v(dout)=half fall=1 td=11.30n
-meas tran level8 find v(dout) at=capture8
-let late8 = abs((level8 gt half) - 0)
-let valid_ps8 = (valid8 - rise8) * 1e12
-let margin_ps8 = (capture8 - valid8) * 1e12
-meas tran rise9 when v(clk)=half rise=1 td=12.30n
-meas tran capture9 when v(clkout)=half fall=1 td=12.50n
-meas tran valid9 when v(dout)=half rise=1 td=12.30n
-meas tran level9 find v(dout) at=capture9
-let late9 = abs((level9 gt half) - 1)
-let valid_ps9 = (valid9 - rise9) * 1e12
-let margin_ps9 = (capture9 - valid9) * 1e12
-meas tran rise10 when v(clk)=half rise=1 td=13.30n
-meas tran capture10 when v(clkout)=half fall=1 td=13.50n
-meas tran valid10 when v(dout)=half fall=1 td=13.30n
-meas tran level10 find v(dout) at=capture10
-let late10 = abs((level10 gt half) - 0)
-let valid_ps10 = (valid10 - rise10) * 1e12
-let margin_ps10 = (capture10 - valid10) * 1e12
-meas tran rise11 when v(clk)=half rise=1 td=14.30n
-meas tran capture11 when v(clkout)=half fall=1 td=14.50n
-meas tran valid11 when v(dout)=half rise=1 td=14.30n
-meas tran level11 find v(dout) at=capture11
-let late11 = abs((level11 gt half) - 1)
-let valid_ps11 = (valid11 - rise11) * 1e12
-let margin_ps11 = (capture11 - valid11) * 1e12
-meas tran rise12 when v(clk)=half rise=1 td=15.30n
-meas tran capture12 when v(clkout)=half fall=1 td=15.50n
-meas tran valid12 when v(dout)=half fall=1 td=15.30n
-meas tran level12 find v(dout) at=capture12
-let late12 = abs((level12 gt half) - 0)
-let valid_ps12 = (valid12 - rise12) * 1e12
-let margin_ps12 = (capture12 - valid12) * 1e12
-meas tran rise13 when v(clk)=half rise=1 td=16.30n
-meas tran capture13 when v(clkout)=half fall=1 td=16.50n
-meas tran valid13 when v(dout)=half rise=1 td=16.30n
-meas tran level13 find v(dout) at=capture13
-let late13 = abs((level13 gt half) - 1)
-let valid_ps13 = (valid13 - rise13) * 1e12
-let margin_ps13 = (capture13 - valid13) * 1e12
-meas tran rise14 when v(clk)=half rise=1 td=17.30n
-meas tran capture14 when v(clkout)=half fall=1 td=17.50n
-meas tran valid14 when v(dout)=half fall=1 td=17.30n
-meas tran level14 find v(dout) at=capture14
-let late14 = abs((level14 gt half) - 0)
-let valid_ps14 = (valid14 - rise14) * 1e12
-let margin_ps14 = (capture14 - valid14) * 1e12
+* SAMPLES
+* One entry for each sampling edge from 4 ns: the level dout must reach, and whether the overdrive
+* is 1 mV (small) or 50 mV (large).
+compose expected values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose small values 0 1 0 1 1 0 1 0 1 1 0 0 0 1 1
+compose large values 0 0 0 0 0 0 0 0 0 0 1 1 1 0 0
+let chain_errors = 0
+let dout_valid_1mv_ps = 0
+let dout_valid_large_ps = 0
+let capture_margin_1mv_ps = 1e6
+let earliest_ps = 1e6
+foreach tap 1 8 15
+  let chain_errors_tap$tap = 0
+  let dout_valid_1mv_ps_tap$tap = 0
+  let capture_margin_1mv_ps_tap$tap = 1e6
+end
 
-* FIGURES
-let chain_errors = late1 + late2 + late3 + late4 + late5 + late6 + late7 + late8 + late9 + late10 + late11 + late12 + late13 + late14
-let small_valid = vector(10)
-let small_valid[0] = valid_ps1
-let small_valid[1] = valid_ps2
-let small_valid[2] = valid_ps3
-let small_valid[3] = valid_ps4
-let small_valid[4] = valid_ps5
-let small_valid[5] = valid_ps6
-let small_valid[6] = valid_ps7
-let small_valid[7] = valid_ps8
-let small_valid[8] = valid_ps9
-let small_valid[9] = valid_ps10
-let large_valid = vector(4)
-let large_valid[0] = valid_ps11
-let large_valid[1] = valid_ps12
-let large_valid[2] = valid_ps13
-let large_valid[3] = valid_ps14
-let small_margin = vector(10)
-let small_margin[0] = margin_ps1
-let small_margin[1] = margin_ps2
-let small_margin[2] = margin_ps3
-let small_margin[3] = margin_ps4
-let small_margin[4] = margin_ps5
-let small_margin[5] = margin_ps6
-let small_margin[6] = margin_ps7
-let small_margin[7] = margin_ps8
-let small_margin[8] = margin_ps9
-let small_margin[9] = margin_ps10
-let dout_valid_1mv_ps = maximum(small_valid)
-let dout_valid_large_ps = maximum(large_valid)
-let capture_margin_1mv_ps = minimum(small_margin)
+* DECISIONS
+* The sample at edge t is decided after the rising edge near t + 0.5 ns and registered on clkout's
+* falling edge after it. A decision is wrong or late if dout is not at its level there. Every
+* window ends 1 ns after the rising edge, before the next decision can move dout. A dout that
+* never crosses in its window while wrong at the capture is timed at the window's end, which bounds
+* its valid time from below.
+let index = 0
+let count = length(expected)
+while index lt count
+  let edge_time = 4e-9 + index * 1e-9
+  let search_start = edge_time + 0.2e-9
+  set search_start = "$&search_start"
+  let search_stop = edge_time + 0.9e-9
+  set search_stop = "$&search_stop"
+  let clock_rise = -1
+  meas tran clock_rise when v(clk)=half rise=1 td=$search_start to=$search_stop
+  if clock_rise lt 0
+    echo Error: no rising clk edge after the sampling edge at $&edge_time s
+    quit
+  end
+  set clock_rise = "$&clock_rise"
+  let window_end = clock_rise + 1e-9
+  set window_end = "$&window_end"
+  let capture_time = -1
+  meas tran capture_time when v(clkout)=half fall=1 td=$clock_rise to=$window_end
+  if capture_time lt 0
+    echo Error: no falling clkout edge after the rising clk edge at $clock_rise s
+    quit
+  end
+  set capture_time = "$&capture_time"
+  let level_expected = expected[index]
+  let is_small = small[index]
+  let is_large = large[index]
+  if level_expected gt 0
+    set direction = rise
+  else
+    set direction = fall
+  end
+
+  foreach tap 1 8 15
+    meas tran level_at_capture find v(dout$tap) at=$capture_time
+    let wrong = abs((level_at_capture gt half) - level_expected)
+    let valid_time = -1
+    meas tran valid_time when v(dout$tap)=half $direction=1 td=$clock_rise to=$window_end
+    let missing = valid_time lt 0
+    let timed = (1 - missing) + missing * wrong
+    if missing gt 0
+      let valid_time = window_end
+      echo sample $&index tap $tap: dout does not cross in its cycle
+    end
+    let valid_ps = (valid_time - clock_rise) * 1e12
+    let margin_ps = (capture_time - valid_time) * 1e12
+    let chain_errors = chain_errors + wrong
+    let chain_errors_tap$tap = chain_errors_tap$tap + wrong
+    echo sample $&index tap $tap expected $&level_expected level $&level_at_capture valid_ps $&valid_ps margin_ps $&margin_ps
+
+    if timed gt 0
+      if is_small gt 0
+        if valid_ps gt dout_valid_1mv_ps
+          let dout_valid_1mv_ps = valid_ps
+        end
+        if valid_ps gt dout_valid_1mv_ps_tap$tap
+          let dout_valid_1mv_ps_tap$tap = valid_ps
+        end
+        if margin_ps lt capture_margin_1mv_ps
+          let capture_margin_1mv_ps = margin_ps
+        end
+        if margin_ps lt capture_margin_1mv_ps_tap$tap
+          let capture_margin_1mv_ps_tap$tap = margin_ps
+        end
+      end
+      if is_large gt 0
+        if valid_ps gt dout_valid_large_ps
+          let dout_valid_large_ps = valid_ps
+        end
+      end
+    end
+    if missing lt 1
+      if valid_ps lt earliest_ps
+        let earliest_ps = valid_ps
+      end
+    end
+  end
+  let index = index + 1
+end
 
 * DOUT AGAINST CLKOUT
-* The logic's input delays for dout are taken against clkout's rising edge, which lags the slice's
-* clk by one buffer: the latest valid time of a 1 mV decision and the earliest change of a 50 mV one.
-meas tran clkout_rise when v(clkout)=half rise=1 td=4.30n
-let clkout_lag_ps = (clkout_rise - rise1) * 1e12
+* The logic's input delays for dout are taken against clkout's rising edge, which lags the slices'
+* clk by one buffer: the latest valid time of a 1 mV decision, and the earliest change of dout in
+* any sample.
+meas tran first_clock_rise when v(clk)=half rise=1 td=4.2n to=4.9n
+meas tran clkout_rise when v(clkout)=half rise=1 td=4.2n to=4.9n
+let clkout_lag_ps = (clkout_rise - first_clock_rise) * 1e12
 let dout_delay_max_ps = dout_valid_1mv_ps - clkout_lag_ps
-let dout_delay_min_ps = minimum(large_valid) - clkout_lag_ps
-meas tran isup avg i(vsup) from=3n to=19n
-let slice_current_ua = -isup * 1e6
+let dout_delay_min_ps = earliest_ps - clkout_lag_ps
+
+* SUPPLY
+meas tran islice1 avg i(vam1) from=3n to=19n
+meas tran islice8 avg i(vam8) from=3n to=19n
+meas tran islice15 avg i(vam15) from=3n to=19n
+let slice_current_ua = (islice1 + islice8 + islice15) / 3 * 1e6
+
 print chain_errors dout_valid_1mv_ps dout_valid_large_ps capture_margin_1mv_ps slice_current_ua
 print clkout_lag_ps dout_delay_max_ps dout_delay_min_ps
+print chain_errors_tap1 chain_errors_tap8 chain_errors_tap15
+print dout_valid_1mv_ps_tap1 dout_valid_1mv_ps_tap8 dout_valid_1mv_ps_tap15
+print capture_margin_1mv_ps_tap1 capture_margin_1mv_ps_tap8 capture_margin_1mv_ps_tap15
 * batch mode would run the analysis again after this block
 quit
 .endc

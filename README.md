@@ -86,16 +86,16 @@ The project's own rows in `signoff/humtri.toml`:
 | row | bench | limit |
 | --- | --- | --- |
 | ramp_mismatch | convert with the kit's mismatch, two fixed seeds at typ | code error at most 1 LSB |
-| trim_step_tap1, _tap8, _tap15 | trim DAC with the gm-tracking unit on the macro's ladder, code 16 to 15 | 1.3 to 1.7 mV, every corner |
-| chain_decisions | one slice at tap 8, 1 mV and 50 mV overdrives from its threshold, of alternating sign | no wrong or late decision, every corner |
-| capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for 1 mV, at slow |
+| trim_step_tap1, _tap8, _tap15 | trimstep, slices at taps 1, 8 and 15 with the gm-tracking unit on the macro's ladder, the threshold's step from code 16 to 15 by bisection | 1.3 to 1.7 mV, every corner |
+| chain_decisions | slices at taps 1, 8 and 15, overdrives of 1, 30 and 50 mV of alternating sign from each threshold, with 1 mV after 30 mV of the other sign | no wrong or late decision, every corner |
+| capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for every 1 mV decision, at slow |
 | model_trim_step | the model bench, the step from code 16 to 15 at all 15 taps as the model carries it | at least 1.3 mV, at slow |
 
 Planted faults, each a patch that signoff applies to a copy of the project:
 
 | fault | configuration | slip | caught by |
 | --- | --- | --- | --- |
-| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 53 units instead of 35 | trim_step_tap8 (about 0.98 mV against 1.3 to 1.7) |
+| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 53 units instead of 35 | meant for trim_step_tap8, which misses it now that the row takes the threshold's step: 1.41, 1.29 and 1.41 mV at slow, typ and fast with the fault, 1.82, 1.88 and 1.93 mV without it (the trim DAC bench's balance gives about 0.98 mV with the fault) |
 | `tests/faults/srlatch_pulldown_gate.patch` | `signoff/humtri_slice.toml` | the output latch's q pull-down gated from the wrong regen output, in the schematic | LVS, since the latch is drawn; on the schematic slice it also misses capture_margin (56.75 ps at slow, `signoff sim` of the chain bench with `--schematic` on a patched copy, 2026-12-25) |
 | `tests/faults/tl1_input_length.patch` | `signoff/humtri_slice.toml` | TL1's input pair drawn with the cross pair's 0.13 um length | LVS |
 | `tests/faults/bias_replica_tail.patch` | `signoff/humtri.toml` | the tail of the trim unit's replica pair given 5 units instead of 15 | model_trim_step: the model bench's step, which the model carries, falls to about 0.7 mV |
@@ -109,7 +109,8 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | 20 min a sample |
 | recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of b406b09, extracted slice) |
 | selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | about 43 CPU min for 30 runs at slow |
-| chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
+| chain | slices at taps 1, 8 and 15 on one ladder: their thresholds by bisection of held inputs, then 15 samples of 1, 30 and 50 mV from those thresholds with the sign changing every cycle, including 1 mV after 30 mV of the other sign: late or wrong decisions, dout valid, capture margin to clkout, each also by tap | about 1 min |
+| trimstep | slices at taps 1, 8 and 15 on one ladder: the threshold at trim codes 16 and 15, each by bisection of a held input over +-30 mV to 0.059 mV | about 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
 | kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
 | model | command: one slice at each of the 15 taps (the preamplifier's balance at all 32 codes, the threshold at code 16 by bisection, the decision delay at 30 mV and 1 mV, the logic's search on the transistors, the threshold after trim), the 15 slices' front end (AC and .noise from the 50 ohm input), the clock tree's delays, the offset spread of 30 mismatch chains at DC; then the model with the logic in Icarus (scripts/model_run.tcl) | about 9.5 min a corner |
