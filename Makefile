@@ -11,7 +11,8 @@ GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_
   spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted model-bench tone-transistors
+.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted model-bench tone-transistors \
+  offset-shares
 
 all: netlists cosim generated layout extracted
 
@@ -101,6 +102,12 @@ model-bench: netlists extracted cosim
 	@mkdir -p model/params
 	{ echo "# copied by make model-bench from its run of commit $$(git rev-parse --short HEAD) on $$(date +%F)"; \
 	  cat build/model-bench/$(CORNER)/spec/model/$(CORNER)/parameters.par; } >model/params/$(CORNER).par
+
+# OFFSET SHARES
+# Each device group's share of the slice's offset spread at slow, at taps 1, 8 and 15 (outside CI,
+# about an hour of CPU on three cores); writes doc/offset_shares.rst.
+offset-shares: netlists extracted
+	signoff sim $(SIGNOFF_CONFIG) offsets --corner slow -j 1 --out build/offset-shares
 
 # TONE ON THE TRANSISTORS
 # 64 coherent samples of a 484 MHz tone on the calibrated macro at slow and typ (about 25 min on two

@@ -269,25 +269,6 @@ bstim vin 0 v = v(tap8) + v(x)
     return $text
 }
 
-# The draws need the kit's mismatch sections in place of the corner's nominal ones.
-proc mismatch_header {header} {
-    if {[catch {open $header} channel]} { fail "cannot read $header" }
-    set text [read $channel]
-    close $channel
-    set count 0
-    set out ""
-    foreach line [split $text \n] {
-        if {[regexp {^(\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)$} $line -> head kind section]} {
-            if {![string match *_mismatch $section]} { set section ${section}_mismatch }
-            set line $head$section
-            incr count
-        }
-        append out $line\n
-    }
-    if {$count < 2} { fail "the header names no MOS corner sections to draw mismatch from" }
-    return $out
-}
-
 # RUNS
 proc simulate {name text} {
     return [run_deck $::env(SIGNOFF_DIR) $name $text]

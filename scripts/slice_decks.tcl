@@ -96,7 +96,13 @@ proc run_deck {dir name text {tolerated {}}} {
     set status [catch {exec ngspice -b $path >$log 2>@1}]
     cd $here
     if {$status} { fail "ngspice stopped with an error; see $log" }
-    set channel [open $log]
+    return [check_log $log $tolerated]
+}
+
+# Reads an ngspice log and returns it, or fails on an error line, a time step too small, an aborted
+# simulation or a failed measure. Lines that match one of the tolerated patterns are not scanned.
+proc check_log {log {tolerated {}}} {
+    if {[catch {open $log} channel]} { fail "cannot read $log" }
     set output [read $channel]
     close $channel
     set checked $output
@@ -105,4 +111,24 @@ proc run_deck {dir name text {tolerated {}}} {
         if {[regexp -line $pattern $checked line]} { fail "ngspice: $line; see $log" }
     }
     return $output
+}
+
+# MISMATCH
+# The draws need the kit's mismatch sections in place of the corner's nominal ones.
+proc mismatch_header {header} {
+    if {[catch {open $header} channel]} { fail "cannot read $header" }
+    set text [read $channel]
+    close $channel
+    set count 0
+    set out ""
+    foreach line [split $text \n] {
+        if {[regexp {^(\.lib\s+\S+/corner(MOSlv|MOShv|RES|CAP|HBT)\.lib\s+)(\S+)$} $line -> head kind section]} {
+            if {![string match *_mismatch $section]} { set section ${section}_mismatch }
+            set line $head$section
+            incr count
+        }
+        append out $line\n
+    }
+    if {$count < 2} { fail "the header names no MOS corner sections to draw mismatch from" }
+    return $out
 }
