@@ -9,6 +9,7 @@
 # usage: offset_shares.tcl                run under signoff (SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
 #                                         SIGNOFF_CORNER and SIGNOFF_VDD set); writes doc/offset_shares.rst
 #        offset_shares.tcl --score DIR    print the figures from the logs that a run left in DIR
+#        offset_shares.tcl --note DIR     the same, and write doc/offset_shares.rst again from DIR
 #
 # OFFSET_SHARES_GROUPS, OFFSET_SHARES_TAPS and OFFSET_SHARES_SLICES narrow a run while working on
 # the bench; a narrowed run writes no note.
@@ -412,12 +413,13 @@ The run
 - Commit [dict get $run commit], [dict get $run state], run on [dict get $run date].
 - Corner [dict get $run corner] ([dict get $run process], [dict get $run vdd] V, [dict get $run temp] C, passives [dict get $run res]),
   with the kit's mismatch sections in place of the corner's nominal ones.
-- The slice [dict get $run source]:
+- The slice as signoff gave it (\"[dict get $run label]\", the merged extraction that signoff/humtri.toml names):
   [dict get $run devices] MOS devices in the groups below, and [dict get $run dummies] dummies whose terminals are all on one net.
 - [dict get $run decks] decks of [dict get $run slices] slices, one for each group at each of taps 1, 8 and 15,
   seed [dict get $run seed] in every deck.
 - [dict get $run cpu_min] CPU minutes of ngspice, [dict get $run wall_min] minutes of wall time, up to [dict get $run parallel] runs at once.
 - [dict get $run undecided] of [dict get $run reads] reads of dout were undecided (see below).
+- This note was [dict get $run writer].
 
 Sigma is the sample standard deviation of a deck's thresholds, the input less the tap where dout
 turns to 1. The share is the group's variance over the variance of \"all\" at tap 8, which is
@@ -507,6 +509,31 @@ proc read_text {path} {
     return $text
 }
 
+# The particulars of a run, which the run writes to run.txt in its folder, one key and value a line.
+set run_keys {commit date state corner process vdd temp res label devices dummies seed parallel cpu_min wall_min}
+
+proc write_run {path run} {
+    set channel [open $path w]
+    foreach key $::run_keys { puts $channel [list $key [dict get $run $key]] }
+    close $channel
+}
+
+proc read_run {path} {
+    set run [dict create]
+    foreach line [split [string trim [read_text $path]] \n] {
+        if {[catch {llength $line} length] || $length != 2} { fail "$path: the line '$line' is not a key and a value" }
+        dict set run {*}$line
+    }
+    foreach key $::run_keys { if {![dict exists $run $key]} { fail "$path: no $key" } }
+    return $run
+}
+
+proc git_state {} {
+    set dirty [git_line status --porcelain --untracked-files=no]
+    if {$dirty eq ""} { return "with no uncommitted changes to tracked files" }
+    return "with uncommitted changes to [llength [split $dirty \n]] tracked files"
+}
+
 proc main {} {
     global argv root taps slices iterations span_mv parallel default_seed
     set selected [env_list OFFSET_SHARES_GROUPS [deck_groups]]
@@ -517,9 +544,12 @@ proc main {} {
     # A full run holds every group at the three taps, with at least 15 draws in each deck.
     set narrowed [expr {$selected ne [deck_groups] || $taps ne {1 8 15} || $slices < 15}]
 
-    if {[lindex $argv 0] eq "--score"} {
+    set mode [lindex $argv 0]
+    if {$mode in {--score --note}} {
         set dir [lindex $argv 1]
-        set vdd [number [string trim [read_text [file join $dir vdd.txt]]] "vdd.txt"]
+        if {$dir eq ""} { fail "usage: offset_shares.tcl $mode DIR" }
+    } elseif {$mode ne ""} {
+        fail "unknown option $mode"
     } else {
         foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_VDD} {
             if {![info exists ::env($name)] || $::env($name) eq ""} { fail "$name is not set" }
@@ -539,7 +569,7 @@ proc main {} {
 
         set netlist [read_text $::env(SIGNOFF_NETLIST)]
         set members [slice_groups $netlist]
-        set names {}
+        set decks {}
         foreach key $selected {
             set copy [file join $dir netlist_$key.spice]
             set channel [open $copy w]
@@ -549,26 +579,38 @@ proc main {} {
                 set channel [open [file join $dir ${key}_tap$tap.sp] w]
                 puts -nonewline $channel [deck $path $copy $key $tap $slices $vdd]
                 close $channel
-                lappend names ${key}_tap$tap
+                lappend decks ${key}_tap$tap
             }
         }
         set channel [open [file join $dir vdd.txt] w]
         puts $channel $vdd
         close $channel
-        run_decks $dir $names
-        set cpu_min [expr {([children_cpu_s] - $cpu_before) / 60.0}]
-        set wall_min [expr {([clock milliseconds] - $started) / 60000.0}]
+        run_decks $dir $decks
+
+        set devices 0
+        dict for {key devices_of} $members { if {$key ne "dummy"} { incr devices [llength $devices_of] } }
+        if {![regexp -line {^\* (humtri_slice, .*)$} $netlist -> label]} { set label "humtri_slice" }
+        write_run [file join $dir run.txt] [dict create \
+            commit [git_line rev-parse --short HEAD] date [clock format [clock seconds] -format %Y-%m-%d] state [git_state] \
+            corner $::env(SIGNOFF_CORNER) process [env_list SIGNOFF_PROCESS unknown] vdd $vdd \
+            temp [env_list SIGNOFF_TEMP unknown] res [env_list SIGNOFF_RES unknown] label $label devices $devices \
+            dummies [expr {[dict exists $members dummy] ? [llength [dict get $members dummy]] : 0}] seed $seed \
+            parallel $parallel cpu_min [format %.1f [expr {([children_cpu_s] - $cpu_before) / 60.0}]] \
+            wall_min [format %.1f [expr {([clock milliseconds] - $started) / 60000.0}]]]
     }
 
+    set vdd [number [string trim [read_text [file join $dir vdd.txt]]] "vdd.txt"]
     set results [dict create]
     set undecided 0
+    set count 0
     foreach key $selected {
         foreach tap $taps {
             lassign [thresholds [read_text [file join $dir ${key}_tap$tap.log]] $slices $iterations $span_mv $vdd] values slow
-            lassign [spread $values] mean sigma count
-            dict set results $key $tap [list $mean $sigma $count]
+            lassign [spread $values] mean sigma draws
+            dict set results $key $tap [list $mean $sigma $draws]
             incr undecided $slow
-            puts [format "%-38s tap %2d: sigma %6.2f mV, mean %6.2f mV, %d draws" [group_name $key] $tap $sigma $mean $count]
+            incr count
+            puts [format "%-38s tap %2d: sigma %6.2f mV, mean %6.2f mV, %d draws" [group_name $key] $tap $sigma $mean $draws]
         }
     }
     # Figures for signoff's table.
@@ -576,28 +618,25 @@ proc main {} {
         foreach tap $taps { puts "sigma_all_tap${tap}_mv = [format %.3f [lindex [dict get $results all $tap] 1]]" }
     }
     puts "undecided_reads = $undecided"
-    if {[lindex $argv 0] eq "--score"} { return }
-    puts [format "ngspice CPU time: %.1f min, wall time %.1f min" $cpu_min $wall_min]
+    if {$mode eq "--score"} { return }
+
+    set run [read_run [file join $dir run.txt]]
+    puts [format "ngspice CPU time: %.1f min, wall time %.1f min" [dict get $run cpu_min] [dict get $run wall_min]]
     if {$narrowed} {
         puts "a narrowed run: doc/offset_shares.rst left as it was"
         return
     }
-
-    set devices 0
-    dict for {key names} $members { if {$key ne "dummy"} { incr devices [llength $names] } }
-    set dirty [git_line status --porcelain --untracked-files=no]
-    if {![regexp -line {^\* (humtri_slice, .*)$} $netlist -> label]} { set label "humtri_slice" }
-    set run [dict create \
-        commit [git_line rev-parse --short HEAD] \
-        date [clock format [clock seconds] -format %Y-%m-%d] \
-        state [expr {$dirty eq "" ? "with no uncommitted changes to tracked files" : "with uncommitted changes to [llength [split $dirty \n]] tracked files"}] \
-        corner $::env(SIGNOFF_CORNER) process [env_list SIGNOFF_PROCESS unknown] vdd $vdd temp [env_list SIGNOFF_TEMP unknown] \
-        res [env_list SIGNOFF_RES unknown] \
-        source "as signoff gave it (\"$label\", the merged extraction that signoff/humtri.toml names)" \
-        devices $devices dummies [expr {[dict exists $members dummy] ? [llength [dict get $members dummy]] : 0}] \
-        decks [llength $names] slices $slices seed $seed parallel $parallel \
-        undecided $undecided reads [expr {[llength $names] * $slices * $iterations}] \
-        cpu_min [format %.1f $cpu_min] wall_min [format %.1f $wall_min]]
+    if {$mode eq "--note"} {
+        set writer "rewritten from the run's folder by \`scripts/offset_shares.tcl --note\` of commit\
+            [git_line rev-parse --short HEAD] ([git_state]) on [clock format [clock seconds] -format %Y-%m-%d]"
+    } else {
+        set writer "written by the run"
+    }
+    dict set run writer $writer
+    dict set run decks $count
+    dict set run slices $slices
+    dict set run undecided $undecided
+    dict set run reads [expr {$count * $slices * $iterations}]
     write_note [file join $root doc offset_shares.rst] $results $run
     puts "wrote doc/offset_shares.rst"
 }

@@ -204,6 +204,24 @@ test table-1 {shares are variances over that of all at tap 8} -body {
     list [regexp -line {^preamplifier pair +1\.00 +6\.00 +1\.00 +36\.0$} $table] [format %.1f $shares]
 } -result {1 48.0}
 
+# RUN PARTICULARS
+test run-1 {the particulars of a run read back as they were written, values with spaces too} -body {
+    set run [dict create]
+    foreach key $run_keys { dict set run $key "$key value" }
+    dict set run label {humtri_slice, extracted by the project}
+    set path [makeFile "" run.txt]
+    write_run $path $run
+    expr {[read_run $path] eq $run}
+} -result 1
+
+test run-2 {particulars without a key fail} -body {
+    read_run [makeFile "commit abc1234\ndate 2026-12-25\n" run.txt]
+} -returnCodes error -match glob -result {*no state*}
+
+test run-3 {a garbled line fails} -body {
+    read_run [makeFile "commit abc 1234\n" run.txt]
+} -returnCodes error -match glob -result {*not a key and a value*}
+
 # COMMAND LINE
 test score-1 {the score of a run folder prints each group and tap} -body {
     set dir [makeDirectory run]
@@ -227,6 +245,15 @@ test score-3 {a garbled log fails} -body {
     set ::env(OFFSET_SHARES_TAPS) 8
     exec tclsh $script --score $dir
 } -returnCodes error -match glob -result {*not a number*}
+
+test note-1 {a note from a folder without particulars fails} -body {
+    set ::env(OFFSET_SHARES_TAPS) 8
+    exec tclsh $script --note [makeDirectory run]
+} -returnCodes error -match glob -result {*cannot read*run.txt*}
+
+test option-1 {an unknown option fails} -body {
+    exec tclsh $script --plot
+} -returnCodes error -match glob -result {*unknown option --plot*}
 
 test score-4 {a run without signoff's variables fails} -body {
     unset -nocomplain ::env(SIGNOFF_DIR)
