@@ -116,6 +116,7 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | logic | command, no corners: the self-checking bench of humtri_cal around the model (46 checks) and the reset test in Icarus | under 30 s |
 | flow | command, no corners: humtri_cal through the kit's stock OpenROAD flow (flow/run_flow.tcl), then OpenSTA at slow and at fast alone with a 5% derate, router and KLayout DRC counts | 4 to 6 min on 2 cores |
 | tone | the convert macro deck with 64 coherent samples of a 484 MHz tone, outside CI (`make tone-transistors`) | about 25 min a corner |
+| offsets | command, outside CI (`make offset-shares`, slow only): each device group's share of the offset spread before trim, with the kit's mismatch on one group at a time (`mm_ok=0` on the rest), 15 slices a deck at taps 1, 8 and 15, each slice's threshold by a bisection inside one clocked transient; writes [doc/offset_shares.rst](doc/offset_shares.rst) | 51 CPU min at slow (19 min on 3 cores, run of d1103f1) |
 | ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree, slice | block benches, outside CI | seconds each |
 
 The recovery bench calibrates the macro and then steps to every tap +-9.4 mV from both ends of the range. It prints the wrong decisions, the step's lead before the slices' sampling edge and the worst deviation of any tap from its rest value at a sampling instant, with the rest values taken while the input waits before the steps. The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns, so a level leads its sample by 0.1 ns plus the clock tree's delay.
