@@ -11,7 +11,7 @@ GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_
   spice/humtri_adc.spice \
   benches/convert_stimulus.inc benches/recovery_stimulus.inc
 
-.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted model-bench tone-transistors \
+.PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted model-bench tone-transistors coverage \
   offset-shares
 
 all: netlists cosim generated layout extracted
@@ -130,3 +130,15 @@ tone-transistors: netlists extracted cosim
 # make bench-preamp CORNER=slow prints what the block bench measures at one corner, on the extracted slice.
 bench-%: netlists extracted
 	signoff sim $(SIGNOFF_CONFIG) $* --corner $(CORNER)
+
+# COVERAGE
+# The selfcal bench's 30 draws at typ and at fast with 1.08 V and 125 C, which the sign-off leaves
+# out (it judges them at slow). About 60 CPU minutes a corner; JOBS runs that many draws at once.
+JOBS ?= 4
+
+coverage: netlists extracted cosim
+	@rm -rf build/coverage && mkdir -p build/coverage
+	signoff sim $(SIGNOFF_CONFIG) selfcal --corner typ --samples 30 -j $(JOBS) --out build/coverage/typ \
+	  >build/coverage/typ.log 2>&1; tail -n 12 build/coverage/typ.log
+	signoff sim $(SIGNOFF_CONFIG) selfcal --corner fast --at vdd=1.08 --at temp=125 --samples 30 -j $(JOBS) \
+	  --out build/coverage/fast_low >build/coverage/fast_low.log 2>&1; tail -n 12 build/coverage/fast_low.log

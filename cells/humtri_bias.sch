@@ -10,11 +10,12 @@ T {about 5 kohm, filters vbn with the
 decoupling and the tail gates} -400 -40 0 0 0.2 0.2 {}
 T {vbn decoupling,
 about 0.2 pF} 210 110 0 0 0.2 0.2 {}
-T {copy of the preamplifier pair,
-its bulk at vss as there; tapb is
-two LSB above tapa, so I(M4) - I(M3)
-is gm times 37.5 mV and the pair's
-own offset counts half as much} 610 -10 0 0 0.2 0.2 {}
+T {scaled copy of the preamplifier pair,
+64/0.52 um at the same W/L: its own
+offset moves every step of the die,
+so its area holds that to about 3%;
+tapb is two LSB above tapa, so
+I(M4) - I(M3) is gm times 37.5 mV} 610 -10 0 0 0.2 0.2 {}
 T {15 tail units of 10 uA,
 as in the preamplifier} 760 200 0 0 0.2 0.2 {}
 T {64 units keep the diode near
@@ -32,9 +33,9 @@ offsets the later mirrors'
 rise towards fast} 1225 -25 0 0 0.2 0.2 {}
 T {7/8 of
 the difference} 1540 -200 0 0 0.2 0.2 {}
-T {35 trim units as the diode,
+T {45 trim units as the diode,
 so a unit carries the
-difference times 1/40} 1260 210 0 0 0.2 0.2 {}
+difference times 7/360} 1260 210 0 0 0.2 0.2 {}
 T {vbt decoupling,
 about 0.2 pF} 1740 110 0 0 0.2 0.2 {}
 T {tapa must be the lower tap: swapped,
@@ -145,8 +146,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 40 200 0 1 {name=M1 l=0.5u w=2u ng=1 m=2 model=sg
 C {sg13g2_pr/rppd.sym} -100 60 2 0 {name=R1 w=0.5u l=10u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 220 200 0 0 {name=M2 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} 140 0 0 1 {name=l1 lab=vbn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=M3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 1 {name=M4 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 560 100 0 0 {name=M3 l=0.52u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 1 {name=M4 l=0.52u w=64u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 100 0 0 {name=l2 lab=tapa}
 C {lab_pin.sym} 960 100 0 1 {name=l3 lab=tapb}
 C {lab_pin.sym} 590 60 0 1 {name=l4 lab=vss}
@@ -160,7 +161,7 @@ C {lab_wire.sym} 640 -40 0 1 {name=l8 lab=rep_a}
 C {lab_wire.sym} 1040 20 0 1 {name=l9 lab=rep_b}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1220 -100 0 1 {name=M8 l=0.5u w=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1480 -100 0 0 {name=M9 l=0.5u w=4u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=M10 l=8u w=0.5u ng=1 m=35 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1480 200 0 0 {name=M10 l=8u w=0.5u ng=1 m=45 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M11 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -300 100 0 0 {name=p1 lab=ibias}
 C {opin.sym} 1900 40 0 0 {name=p2 lab=vbn}

@@ -204,8 +204,9 @@ alter vsel dc = 0
 alter vx dc = 0
 
 * THRESHOLD AT CODE 15
-* The model's trim step is the threshold's, which the DC balance below misses by the clocked stages' share.
-[force_code 15][threshold_search "$tap code15" $::span_mv $::iterations]
+* The model's trim step is the threshold's, searched a step above the threshold at code 16.
+set code16_threshold = \"\$threshold\"
+[force_code 15][threshold_search "$tap code15" 3.0 7 code16_threshold 1.5]
 * SEARCH ON THE TRANSISTORS
 * As the logic searches: with cal high, each bit is set, three cycles pass, and the bit is cleared
 * when more than 4 of the next 8 decisions read 1.
@@ -228,7 +229,7 @@ set code = 16
 alter vcal dc = 0
 echo trimmed $tap code \$code
 [apply_code]"
-    append text [threshold_search "$tap trimmed" $::span_mv $::iterations]
+    append text [threshold_search "$tap trimmed" 8.0 8]
     append text [control_tail]
     return $text
 }

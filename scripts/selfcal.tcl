@@ -148,10 +148,13 @@ quit
 
 proc search_deck {header netlist code tap} {
     set text [deck $header $netlist 0 $tap][start_block signature_end_uv]
-    append text [force_code $code][threshold_search trimmed $::span_mv $::iterations]
+    # Codes 12 and 20 sit about four steps either side of code 16, and the trimmed code within
+    # a step or two of the tap, so their searches start from narrower spans.
     append text [force_code 16][threshold_search code16 $::span_mv $::iterations]
-    append text [force_code 12][threshold_search code12 $::span_mv $::iterations]
-    append text [force_code 20][threshold_search code20 $::span_mv $::iterations]
+    append text "set code16_threshold = \"\$threshold\"\n"
+    append text [force_code 12][threshold_search code12 5.0 7 code16_threshold 6.0]
+    append text [force_code 20][threshold_search code20 5.0 7 code16_threshold -6.0]
+    append text [force_code $code][threshold_search trimmed 8.0 8]
     append text "* batch mode would run the analysis again after this block\nquit\n.endc\n.end\n"
     return $text
 }

@@ -47,21 +47,27 @@ proc force_code {code} {
 # Bisection of vx over +-span for the input where dout turns to 1, after a check that the top of
 # the span reads 1 and the bottom 0. State lives in shell variables, since each tran opens a new
 # plot and vectors made with let stay behind in the old one. Leaves the threshold in volts in the
-# shell variable threshold and echoes 'search LABEL top T bottom B threshold_mv X'.
-proc threshold_search {label span_mv iterations} {
-    set low [expr {-$span_mv / 1000}]
-    set high [expr {$span_mv / 1000}]
+# shell variable threshold and echoes 'search LABEL top T bottom B threshold_mv X'. A centre names
+# a shell variable, set by an earlier search, around which a narrower span is enough.
+proc threshold_search {label span_mv iterations {centre ""} {offset_mv 0}} {
+    set span [expr {$span_mv / 1000.0}]
+    set shift [expr {$offset_mv / 1000.0}]
+    if {$centre eq ""} {
+        set bounds "set low = [expr {$shift - $span}]\nset high = [expr {$shift + $span}]\n"
+    } else {
+        set bounds "let bound = \$$centre + $shift - $span\nset low = \"\$&bound\"\n"
+        append bounds "let bound = \$$centre + $shift + $span\nset high = \"\$&bound\"\n"
+    }
     return "
-alter vx dc = $high
+$bounds
+alter vx dc = \$high
 tran 20p 4.6n
 meas tran decision avg v(dout) from=4.0n to=4.5n
 set top = \"\$&decision\"
-alter vx dc = $low
+alter vx dc = \$low
 tran 20p 4.6n
 meas tran decision avg v(dout) from=4.0n to=4.5n
 set bottom = \"\$&decision\"
-set low = $low
-set high = $high
 repeat $iterations
   let middle = (\$low + \$high) / 2
   set middle = \"\$&middle\"
