@@ -11,6 +11,8 @@ set size {
     pa.in       {16   0.13 4}
     pa.load     {1.8  0.16 1}
     pa.tail     {30   0.5  15}
+    pa.series   {0.3  2    2}
+    pa.cap      {4    4    2}
     dac.unit    {0.5  8    1}
     dac.switch  {0.15 0.13 1}
     tl1.in      {2    0.2  2}

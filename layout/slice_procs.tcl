@@ -695,13 +695,16 @@ proc nbase {y band tracks} { expr {$y + 0.5 + $band + 0.3 + ($tracks - 1) * 0.41
 proc pbase {nbase levels} { expr {$nbase + 0.63 + 0.5 * ($levels - 1)} }
 proc level {base k} { expr {$base + 0.315 + 0.5 * $k} }
 
-# The outputs leave at xo and its mirror, down to the trim DAC and up to TL1.
+# The outputs leave at xo and its mirror, down to the trim DAC and up to TL1. The tail's
+# gate filter sits over the tail pads, half of it on each side.
 proc block_preamp {y xo} {
-    global W
+    global W pitch
     set xc [expr {$W / 2.0}]
     lassign [finger pa.in] wi li ni
     lassign [finger pa.tail] wt lt nt
     lassign [finger pa.load] wl ll
+    lassign [finger pa.series] ws ls
+    lassign [finger pa.cap] wf lf
     set pairs {pa_p pa_n pa_n pa_p inp inn inn inp}
     set band [expr {max($wi, $wt)}]
     set b [nbase $y $band 3]
@@ -714,19 +717,69 @@ proc block_preamp {y xo} {
     set in [centred n $b $band $wi $li [concat [repeat inn $ni] [repeat inp $ni]] $nets {*}$n -dummies 1 -glevels {inn 0 inp 0}]
     set left [expr {$nt - $nt / 2}]
     set x [expr {[dict get $in x0] - 0.5 - [rowwidth $wt $lt $left]}]
-    set tl [bandrow n $x $b $band $wt $lt [repeat vbn $left] [alternate vss pa_tail $left] {*}$n -glevels {vbn 0}]
+    set tl [bandrow n $x $b $band $wt $lt [repeat vbf $left] [alternate vss pa_tail $left] {*}$n -glevels {vbf 0}]
     set right [expr {$nt / 2}]
-    set tr [bandrow n [expr {[dict get $in x1] + 0.5}] $b $band $wt $lt [repeat vbn $right] [lreverse [alternate vss pa_tail $right]] \
-            {*}$n -glevels {vbn 0}]
+    set tr [bandrow n [expr {[dict get $in x1] + 0.5}] $b $band $wt $lt [repeat vbf $right] [alternate vss pa_tail $right] \
+            {*}$n -glevels {vbf 0}]
     rail n 0 [expr {$W - 1.0}] [expr {$y + 0.5}]
     set loads [centred p $pb $wl $wl $ll {vss vss} {pa_p vdd pa_n} -rail vdd -norail 1 -levels {pa_p 0 pa_n 0} -glevels {vss 0}]
     rail p 1.0 $W [dict get $loads rail]
 
-    # tail and bias
+    # tail
     hrun pa_tail m2 [dict get $in track,pa_tail] [lindex [dict get $tl sd,pa_tail] 0] [lindex [dict get $tr sd,pa_tail] end]
+
+    # BIAS FILTER
+    # The series device sits by the vbn riser, with its vbf track on the tail pads' level, so
+    # its drain lands on the third tail pad.
     set yv [level $b 0]
-    hrun vbn m2 $yv 2.5 [lindex [dict get $tl g,vbn] end]
-    hrun vbn m2 $yv [lindex [dict get $tr g,vbn] 0] [mirror 2.5]
+    set ys [expr {$yv + 0.6 + 2 * $pitch(track)}]
+    set x [expr {[lindex [dict get $tl g,vbf] 2] - [rowwidth $ws $ls 1] + 0.15}]
+    lassign [mirrored n $x $ys 0.3 $ws $ls {vdd} {vbn vbf} {} -levels {vbn 0 vbf 2} -notracks {vbn vbf} -norail 1 \
+             -glevels {vdd 0}] sl sr
+    set yn [dict get $sl track,vbn]
+    mhrun {} vbn m2 $yn [lindex [dict get $sl sd,vbn] 0] 2.5
+    set yr [dict get $loads rail]
+    foreach row [list $sl $sr] {
+        set gx [dict get $row g,vdd]
+        wire vdd m1 [expr {$gx - 0.08}] [dict get $row gtrack,vdd] [expr {$gx + 0.08}] $yr
+    }
+
+    # The capacitor's gate runs down onto a poly strap over the tail pads, and one source
+    # column drops between two pads onto a tail source stripe. Its contacts keep 0.12 um off
+    # the gate, not 0.11, so that the columns fall on the tails' source pitch; both tails begin
+    # with a source at the pair, so the drops mirror.
+    set yf [expr {$yv + 0.35}]
+    if {$yf + $wf + 0.6 > $yr - 0.36} { error "preamp: filter capacitor runs into the p rail" }
+    set ytail [expr {$b - $band + $wt}]
+    set reach [expr {$lf / 2.0 + 0.2}]
+    set gx [lindex [dict get $tl g,vbf] end-1]
+    foreach row [list $tl $tr] centre [list $gx [mirror $gx]] outer {0 1} {
+        set pads [dict get $row g,vbf]
+        set s0 [expr {[lindex $pads 0] - $lt / 2.0}]
+        set s1 [expr {[lindex $pads end] + $lt / 2.0}]
+        wire vbf poly $s0 [expr {$yv - 0.15}] $s1 [expr {$yv + 0.15}]
+        set p0 [expr {$centre - $lf / 2.0}]
+        set p1 [expr {$centre + $lf / 2.0}]
+        rect ndiff [expr {$p0 - 0.35}] $yf [expr {$p1 + 0.35}] [expr {$yf + $wf}]
+        wire vbf poly $p0 [expr {$yf - 0.18}] $p1 [expr {$yf + $wf + 0.18}]
+        wire vbf poly [expr {max($p0, $s0)}] [expr {$yv - 0.15}] [expr {min($p1, $s1)}] [expr {$yf - 0.18}]
+        set columns [list [expr {$centre - $reach}] [expr {$centre + $reach}]]
+        foreach cx $columns {
+            rect ndc [expr {$cx - 0.08}] [expr {$yf + 0.07}] [expr {$cx + 0.08}] [expr {$yf + $wf - 0.07}]
+            wire vss m1 [expr {$cx - 0.08}] [expr {$yf + 0.02}] [expr {$cx + 0.08}] [expr {$yf + $wf + 0.6}]
+        }
+        wire vss m1 [expr {[lindex $columns 0] - 0.08}] [expr {$yf + $wf + 0.4}] [expr {[lindex $columns 1] + 0.08}] [expr {$yf + $wf + 0.6}]
+        set cx [lindex $columns $outer]
+        set k [lsearch -exact -real [lmap r [dict get $row regions] { snap $r }] [snap $cx]]
+        if {$k < 0 || $k % 2} { error "preamp: filter capacitor column at $cx is on no tail source" }
+        wire vss m1 [expr {$cx - 0.08}] [expr {$ytail - 0.1}] [expr {$cx + 0.08}] [expr {$yf + 0.1}]
+    }
+
+    # vbf across the middle, above the load gates
+    set yx [expr {[dict get $loads gtrack,vss] + 0.45}]
+    set xa [lindex [dict get $sl sd,vbf] 0]
+    foreach x [list $xa [mirror $xa]] { via1 $x $yx }
+    hrun vbf m2 $yx $xa [mirror $xa]
 
     # outputs
     foreach row [list $in $loads] end {end 0} {
@@ -745,7 +798,7 @@ proc block_preamp {y xo} {
     dict set result inp [list [expr {$xc + 1.0}] $yv]
     dict set result pa_p [list $xo [dict get $in track,pa_p]]
     dict set result pa_n [list [mirror $xo] [dict get $in track,pa_n]]
-    dict set result vbn [list $yv]
+    dict set result vbn [list $yn]
     dict set result top [expr {[dict get $loads rail] + 0.39}]
     return $result
 }
