@@ -4,8 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {vin path, PMOS W/L near 46, at slow
-the NMOS is off over 0.75 to 1.05 V} -20 -250 0 0 0.2 0.2 {}
+T {vin path, PMOS W/L near 92, at slow
+the NMOS is off over 0.75 to 1.05 V;
+at 6 um a 1 mV decision after 30 mV of
+the other sign came 599 ps after the
+rising edge at tap 1, where the PMOS
+is weakest} -20 -250 0 0 0.2 0.2 {}
 T {helps near 0.77 V
 at typ and fast} 20 150 0 0 0.2 0.2 {}
 T {tap path to inp during calibration,
@@ -82,13 +86,13 @@ N 430 -180 430 -140 {}
 N 430 -180 1260 -180 {}
 N 730 -140 920 -140 {}
 N 1030 0 1260 0 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -60 0 0 {name=M1 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M3 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -60 0 0 {name=M3 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M5 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -60 0 0 {name=M7 l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -60 0 0 {name=M7 l=0.13u w=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 60 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=vin}
 C {ipin.sym} -300 190 0 0 {name=p2 lab=tap}

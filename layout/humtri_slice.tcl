@@ -7,7 +7,7 @@ set size {
     dbuf.p1     {0.6  0.13 1}
     dbuf.p2     {1.2  0.13 1}
     mux.n       {1    0.13 1}
-    mux.p       {6    0.13 4}
+    mux.p       {12   0.13 8}
     pa.in       {16   0.13 4}
     pa.load     {1.8  0.16 1}
     pa.tail     {30   0.5  15}

@@ -1,6 +1,8 @@
 humtri trim step bench: slices at taps 1, 8 and 15, threshold at trim codes 16 and 15 by bisection
 .param vdd=1.2 vrefp=1.05 vrefn=0.75
 .include spice/humtri_slice.spice
+* The thresholds resolve 0.06 mV, so this bench keeps a tighter tolerance than the macro decks.
+.options reltol=1e-4
 
 * SUPPLIES, REFERENCES AND BIAS
 vsup vdd 0 {vdd}
