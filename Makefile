@@ -9,7 +9,7 @@ SIGNOFF_CONFIG := signoff/humtri.toml
 STIMULUS_START_NS := 155
 GENERATED_FILES := cells/humtri_ladder.sch cells/humtri_ladder.sym cells/humtri_clktree.sch cells/humtri_clktree.sym \
   spice/humtri_adc.spice \
-  benches/convert_stimulus.inc benches/recovery_stimulus.inc
+  benches/convert_stimulus.inc benches/convert_mismatch_stimulus.inc benches/recovery_stimulus.inc
 
 .PHONY: all netlists generated test convert clean crossings crossings-recovery layout extracted model-bench tone-transistors
 

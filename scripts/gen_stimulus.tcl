@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Types out the inputs of the convert and recovery benches as two PWL sources each.
+# Types out the inputs of the convert, convert_mismatch and recovery benches as two PWL sources each.
 #
 # usage: gen_stimulus.tcl ?start_ns?
 # vfrac gives the input as a fraction of the ladder span and vdelta an offset in volts, so a bench can
@@ -32,19 +32,25 @@ proc write_stimulus {file comment params frac delta} {
     close $out
 }
 
-# RAMP
+# RAMPS
 # The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns. The
 # slices sample on their clock's falling edge, which follows the pin's by the clock tree's delay, so a
 # level leads its sample by 0.1 ns plus that delay. The input waits at the ramp's first level while the
 # calibration ignores it.
-set ramp_ns 71
 set ramp_from [expr {$start + $shift}]
-set ramp_to [expr {$ramp_from + $ramp_ns}]
-set stop [expr {$ramp_to + 5.0}]
-write_stimulus convert_stimulus.inc "ramp from $ramp_from ns to $ramp_to ns" \
-    "stimulus_stop=[format %.1fn $stop] ramp_from=[format %.1fn $ramp_from] ramp_to=[format %.1fn $ramp_to]" \
-    [list 0 $wait $ramp_from $wait $ramp_to [expr {(1.058 - 0.75) / 0.3}]] \
-    [list 0 0]
+
+proc write_ramp {file ramp_ns} {
+    set ramp_to [expr {$::ramp_from + $ramp_ns}]
+    set stop [expr {$ramp_to + 5.0}]
+    write_stimulus $file "ramp from $::ramp_from ns to $ramp_to ns" \
+        "stimulus_stop=[format %.1fn $stop] ramp_from=[format %.1fn $::ramp_from] ramp_to=[format %.1fn $ramp_to]" \
+        [list 0 $::wait $::ramp_from $::wait $ramp_to [expr {(1.058 - 0.75) / 0.3}]] \
+        [list 0 0]
+}
+
+# The mismatch bench's ramp is shorter, at about 2.4 samples a code against convert's 4.2.
+write_ramp convert_stimulus.inc 71
+write_ramp convert_mismatch_stimulus.inc 40
 
 # STEPS
 # Each tap is reached from both ends of the range, once above and once below it, with one level a

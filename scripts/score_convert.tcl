@@ -1,13 +1,17 @@
 #!/usr/bin/env tclsh
 # Scores the convert bench: codes of the ramp against the ladder's own taps.
 #
-# usage: score_convert.tcl DATA LOG ?latency_ns? ?settle_ns?
+# usage: score_convert.tcl DATA LOG ?latency_ns? ?settle_ns? ?min_per_code?
 #   DATA   wrdata table: vin, clk at a slice, code0..code3, cal_done
 #   LOG    ngspice output holding tap1_v ... tap15_v, the taps averaged over the ramp
+#   min_per_code   fewest samples that every code must get (4 unless given)
 
 source [file join [file dirname [file normalize [info script]]] waveform.tcl]
 
-proc score {data log {latency_ns 2.0} {settle_ns 10.0}} {
+proc score {data log {latency_ns 2.0} {settle_ns 10.0} {min_per_code 4}} {
+    if {![string is integer -strict $min_per_code] || $min_per_code < 1} {
+        fail "min_per_code must be a whole number of at least 1, not '$min_per_code'"
+    }
     set taps [read_taps $log]
     set rows [read_data $data 7]
     set lsb [expr {([lindex $taps 14] - [lindex $taps 0]) / 14.0}]
@@ -35,10 +39,10 @@ proc score {data log {latency_ns 2.0} {settle_ns 10.0}} {
     puts "ramp_min_samples_per_code = $fewest"
     puts "code_error_lsb = [format %.4f $worst]"
     puts "worst_error_time_ns = [format %.3f [expr {$worst_time * 1e9}]]"
-    if {$fewest < 4} { fail "the ramp gave only $fewest samples for some code, fewer than 4" }
+    if {$fewest < $min_per_code} { fail "the ramp gave only $fewest samples for some code, fewer than $min_per_code" }
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
-    if {[llength $argv] < 2 || [llength $argv] > 4} { fail "usage: score_convert.tcl DATA LOG ?latency_ns? ?settle_ns?" }
+    if {[llength $argv] < 2 || [llength $argv] > 5} { fail "usage: score_convert.tcl DATA LOG ?latency_ns? ?settle_ns? ?min_per_code?" }
     score {*}$argv
 }

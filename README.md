@@ -50,7 +50,7 @@ The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbou
 | 1 | 18 21 13 20 22 9 14 14 13 31 16 20 16 11 0 |
 | 2 | 10 7 25 20 13 10 28 13 19 21 15 11 13 14 31 |
 
-Three of the thirty slices ended at a code at the end of the trim range (31 or 0), which the logic flags as cal_fault by its design; the bench does not print cal_fault. The ramp's code error stays within the row (0.53 LSB in draw 1), but the trim range is too narrow for the offsets of the drawn slice with its lower preamplifier gain: at slow the 30 selfcal draws reach 26.9 mV before trim against a range of about +-23 mV at tap 8. This stands in `signoff/pending` as trim_range_macro.
+Three of the thirty slices ended at a code at the end of the trim range (31 or 0), which the logic flags as cal_fault by its design. The bench of that run did not print cal_fault. Its own deck, with the shorter ramp, gave the same codes in `signoff sim` at typ, cal_fault = 1 in both draws, and code errors of 0.630 and 0.143 LSB. The ramp's code error stays within the row (0.53 LSB in draw 1 of the CI run), but the trim range is too narrow for the offsets of the drawn slice with its lower preamplifier gain: at slow the 30 selfcal draws reach 26.9 mV before trim against a range of about +-23 mV at tap 8. This stands in `signoff/pending` as trim_range_macro.
 
 `make tone-transistors` (outside CI, commit 5b4ce15, the same circuits) converted 64 coherent samples of a 484 MHz tone on the calibrated macro: 3.739 bits at slow and 3.973 bits at typ, with the tone's amplitude in the codes 0.933 and 0.975 of the input's; the model gave 3.763 and 3.769 bits for the same record length.
 
@@ -71,7 +71,7 @@ bash scripts/setup.sh && make convert    # calibrate and convert a ramp at typ, 
 bash scripts/setup.sh && make test       # the project's own tests
 ```
 
-`make convert` builds the netlists, the slice layout and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`.
+`make convert` builds the netlists, the slice layout and the logic, runs the convert bench at the typical corner through `signoff sim`, prints the bench's figures and plots the codes against the input. `.ci/run` runs the setup, `make test`, and then `signoff run` whole on every configuration in `signoff/`. Its last line gives the wall time and the CPU time of the run and all its children, in the form `ci: SECONDS s wall, MINUTES CPU min`.
 
 To try the IP without the transistor run, `make model-try` runs the real-number model with the logic in Icarus, a calibration at 100 MHz and a 490 MHz tone, in about 15 s, and plots the spectrum to build/model/try_spectrum.png. It reads model/params/typ.par, which the model bench wrote at typ (`make model-bench CORNER=typ` writes it again). The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
@@ -106,7 +106,7 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | bench | what it runs | CPU time, one corner |
 | --- | --- | --- |
 | convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 231.9 ns simulated, scored from 5 ns after cal_done, each code read 4.5 ns after its sampling edge | 19 to 21 min a corner (CI run of b406b09, extracted slice) |
-| convert_mismatch | the convert deck with the kit's mismatch, two fixed seeds at typ | 20 min a sample |
+| convert_mismatch | its own deck on the convert harness, with the kit's mismatch, two fixed seeds at typ: the same calibration, then a ramp from 0.742 to 1.058 V over 40 ns (2.4 samples a code, at least 2 required), the fifteen trim codes and cal_fault; 200.9 ns simulated | about 0.87 of convert's (45 CPU min for both samples in `signoff sim` on a shared machine, where convert took 31) |
 | recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of b406b09, extracted slice) |
 | selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | about 43 CPU min for 30 runs at slow |
 | chain | one slice at tap 8 on its own ladder: its threshold by bisection of a held input, then 1 mV and 50 mV overdrives from that threshold, of alternating sign: late or wrong decisions, dout valid, capture margin to clkout | under 1 min |
