@@ -129,6 +129,94 @@ The first landing was reviewed by reading its netlists, benches, logic and confi
      - The V2 fixes. The model carries each comparator's front-end bandwidth from an AC run of the 15 slices on their common 50 ohm input, and its decision delay against overdrive.
      - The model's enob row, and ``make tone-transistors`` (64 samples on the macro at slow and typ beside the model's ENOB).
 
+Review of the third landing
+---------------------------
+
+The third landing was read whole, its fresh-clone CI was run with an empty HOME, and a calibrated macro with the kit's mismatch converted three tones at slow and at fast with 1.08 V and 125 C. W7 belongs to the two-channel work and is covered there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The trim range covers only 2.3 to 2.9 sigma of the offset before trim (9.88 mV at slow), so about one ADC in ten has a comparator at an end of its range. convert_mismatch left 3 of 30 slices at an end.
+     - serious
+     - The shares were measured (``make offset-shares``): TL1's latch pair, referred through TL1's tracking gain of about 0.5, is the largest part. The preamplifier's sampled gain was restored (W2), its loads lengthened, and TL1's reset switch weakened. The target of 3.2 steps is not reached yet.
+     - offset_spread_steps (selfcal, 30 draws at slow, sigma in the draw's own steps) and cal_fault_mismatch, both in ``signoff/pending`` while they miss.
+   * - W2
+     - The trim step rows read the preamplifier's DC balance, while the threshold moves 20 to 70% further a code.
+     - serious
+     - Cause found: TL1's and TL2's clocked tails kick vbn by about 20 mV at each clock edge, which moved the preamplifier's tail current and its gain at the sampling instant by about 20%, while the trim current on vbt stayed still. The preamplifier's tail gate now sits behind an always-on NMOS and a 0.2 pF MOS capacitor.
+     - trim_step_tap1, _tap8 and _tap15 now bisect the clocked slice's threshold at codes 16 and 15 (trimstep bench, every corner); the model takes the same step (model_trim_step).
+   * - W3
+     - At slow a 1 mV decision after 30 mV of the other sign reached dout up to 744 ps after the slices' rising edge, after clkout's falling edge at taps 1 and 2.
+     - serious
+     - Three causes, each removed: the vbn kick of W2, the input mux's PMOS, weakest at tap 1 (now 12 um), and a regenerative latch whose output slewed at 2.5 V/ns (tail 9 um, input pair 4.5 um, PMOS cross pair 2.4 um).
+     - chain_decisions and capture_margin, with that history at taps 1, 8 and 15.
+   * - W4
+     - The 30 selfcal draws all sat at tap 8.
+     - serious
+     - The draws take taps 8, 15 and 1 in turn by seed.
+     - selfcal.
+   * - W5
+     - The fresh-clone .ci/run took 218 CPU minutes, over what a 2-core machine finishes in 120 minutes.
+     - serious
+     - See N3.
+     - The CPU minutes that .ci/run prints, and the README's table.
+   * - W6
+     - 13.44 mW at typ against 14 mW, with the clock tree at 3.39 mA against 1.8 mA planned.
+     - minor
+     - Not reworked in this part. The design changes here add no bias current.
+     - power at typ; clock_tree_current in ``signoff/pending``.
+   * - W7
+     - The codes match an ideal quantizer of vin taken 155 to 165 ps before the slices' sampling edge at slow.
+     - serious
+     - The model will carry the aperture delay measured on the transistors.
+     - The two-channel work, which adds it to the model bench and the tone scoring.
+
+Review of the plan for the next stage
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - The offset target of 5 mV reached only 3.8 sigma at a 1.3 mV step, and the levers first listed could not reach it.
+     - serious
+     - The target is stated in steps: a sigma of at most 3.2 of the draw's own steps.
+     - offset_spread_steps.
+   * - N2
+     - The replica pair's own offset moved the step of a whole die by about 10%.
+     - serious
+     - The replica pair is now 64/0.52 um, the preamplifier pair's W/L at 16 times its area, so its offset moves the step by about 2.6% (1.0 mV sigma against 37.5 mV). The trim unit diode went from 35 to 45 units to hold the step in its window.
+     - trim_step rows at every corner; the selfcal draws include the bias block.
+   * - N3
+     - The CPU plan summed to about 200 minutes before configurations and faults.
+     - serious
+     - Measured table in the README against 150 CPU minutes, with the merges named there.
+     - The CPU minutes that .ci/run prints.
+   * - N4
+     - A clock that never comes leaves cal_done and cal_fault both low.
+     - serious
+     - cal_fault rises once no clock is proven within 64 clk_cal cycles.
+     - The two-channel work, which adds it to the logic and its bench.
+   * - N5
+     - Complementary clocks tie the interleave skew to the duty cycle.
+     - serious
+     - clk2 divided by two in one flop.
+     - The two-channel work, with its skew rows.
+
 Minor findings
 --------------
 

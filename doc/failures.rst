@@ -133,22 +133,66 @@ Logic too slow for 1 GHz at the slow corner
 
 The first run of the flow (``tclsh flow/run_flow.tcl``) routed the logic cleanly but missed setup by 2.25 ns at the slow corner. The encoder counted the fifteen therm bits in the half period between therm's falling-edge register and code's rising-edge register, and a count of that width is about ten gates deep, some 2.5 ns in the kit's slow Liberty. Two more paths had half a period: done_pipe, on the rising edge, into therm's falling-edge register (-0.37 ns), and dout through the release gate into therm (-0.08 ns). None of this shows in ngspice, whose logic has no delays. Every register of the clk domain now takes the falling edge, on which dout is captured, so each path there has a whole period. therm is held at zero through its reset until cal_done has crossed, and drives its port straight from the register, so dout meets no gate on its way in. The encoder is a one-hot at the thermometer's top followed by ORs. In two registers it still missed by 47 ps (a clock-to-output of 0.32 ns, a NOR4 of 0.36 ns, a NAND2 and 0.21 ns of setup), so it now has three, and code follows the sample at falling edge n+4 instead of rising edge n+2. The convert, recovery and tone benches read code 4.5 ns after the sampling edge, and their stimulus runs 5 ns past its last level. The flow now meets setup by 31 ps and hold by 113 ps.
 
-Late decisions after a large one at slow (open)
-------------------------------------------------
+Late decisions after a large one at slow
+----------------------------------------
 
-The model bench times each slice's decisions with an overdrive of 30 mV of alternating sign, then 1 mV. At slow the first 1 mV decision after a 30 mV one of the other sign reaches dout 550 to 744 ps after the slices' rising edge over the 15 taps, where the 30 mV ones take 468 ps. clkout's falling edge comes about 697 ps after that rising edge, so at taps 1 and 2 (744 and 702 ps) such a sample is registered a cycle late. The chain bench did not show it, because its 1 mV samples follow a 50 mV one held for several cycles (554 ps). The model carries the effect in its delay law (468 ps plus 81 ps for each factor of e below 30 mV) and its ENOB at slow includes it. It stands in ``signoff/pending`` under dout_valid_slow.
+The model bench times each slice's decisions with an overdrive of 30 mV of alternating sign, then 1 mV. At slow the first 1 mV decision after a 30 mV one of the other sign reaches dout 550 to 744 ps after the slices' rising edge over the 15 taps, where the 30 mV ones take 468 ps. clkout's falling edge comes about 697 ps after that rising edge, so at taps 1 and 2 (744 and 702 ps) such a sample is registered a cycle late. The chain bench did not show it, because its 1 mV samples follow a 50 mV one held for several cycles (554 ps). The model carries the effect in its delay law (468 ps plus 81 ps for each factor of e below 30 mV) and its ENOB at slow includes it. The causes are given in "Late decisions after a large one: three causes".
 
 Offset spread read at DC (open)
 -------------------------------
 
 The model draws its offsets from a spread that the model bench measures at its own corner: thirty chains of mux, preamplifier, trim DAC and TL1 with the kit's mismatch, held at DC with TL1 tracking. At slow that gives 7.75 mV, against the 9.88 mV standard deviation of the selfcal bench's thirty transient draws. TL1's latch pair and the stages after it do not act at DC. Adding TL2, tracking too, gave 13.3 mV, because TL1's gain while it tracks is far below its gain once latched, so TL2's offset was referred to the input through too little gain. The DC figure stays, with the difference stated; it stands in ``signoff/pending`` as model_spread.
 
-Threshold step of the transistors against the DC balance (open)
-----------------------------------------------------------------
+Threshold step of the transistors against the DC balance
+--------------------------------------------------------
 
-The trim DAC bench and the model take the trim step from the preamplifier's DC balance, 1.41 to 1.57 mV from code 16 to 15 over the taps and corners. The transistors' threshold, found by bisection in the model bench, moves further: 1.70 to 1.99 mV at slow, 1.58 to 2.05 mV at typ and 1.76 to 2.64 mV at fast (CI run of a0e8b73), and the selfcal bench's mean step over codes 12 to 20 is 1.84 to 1.91 mV at slow. So the step that bounds the residual offset is above the trim DAC's budget of 1.3 to 1.7 mV, although the trim_step rows, which measure the balance, pass. The clocked stages move the threshold with the trim current by more than the balance shows; the cause is not yet found. The model keeps its offset at code 16 from the bisection and its code-by-code shift from the balance, so its trimmed thresholds differ from the transistors' by up to 1.15 mV at fast. It stands in ``signoff/pending`` as trim_step_threshold.
+The trim DAC bench and the model take the trim step from the preamplifier's DC balance, 1.41 to 1.57 mV from code 16 to 15 over the taps and corners. The transistors' threshold, found by bisection in the model bench, moves further: 1.70 to 1.99 mV at slow, 1.58 to 2.05 mV at typ and 1.76 to 2.64 mV at fast (CI run of a0e8b73), and the selfcal bench's mean step over codes 12 to 20 is 1.84 to 1.91 mV at slow. So the step that bounds the residual offset is above the trim DAC's budget of 1.3 to 1.7 mV, although the trim_step rows, which measure the balance, pass. The model kept its offset at code 16 from the bisection and its code-by-code shift from the balance, so its trimmed thresholds differed from the transistors' by up to 1.15 mV at fast. The cause is given in "Preamplifier gain moved by the clocked tails".
 
 Model agreement decided by the model's noise
 --------------------------------------------
 
 In the CI run of a0e8b73, threshold_agreement passed at fast with 1.996 mV against 2 mV. The model's calibration votes on decisions that carry its noise estimate (1.02 mV rms at fast, against a step near 2 mV), so at three comparators it ended one code away from the transistors' search, which is silent because ngspice devices make no noise in transient. A one-code difference then costs a whole step, and the figure depended on the noise seed. The model run now compares the transistors with a calibration of the model with its noise off (threshold_error_mv: 0.561, 0.619 and 1.153 mV at slow, typ and fast on that run's parameter files), and prints the comparison with the noise on beside it (threshold_error_noisy_mv: 0.561, 0.832 and 1.996 mV).
+
+Preamplifier gain moved by the clocked tails
+--------------------------------------------
+
+One extracted slice at tap 1 at slow, with vbn, the preamplifier's tail and its outputs probed through a clock cycle (the chain deck with a 30 mV input), showed vbn at 464 mV while clk was high and 485 mV while it was low. The clocked tail switches of TL1 and TL2 kick their mirrors' gates at each edge, and vbn's own time constant (the bias diode into some 0.4 pF of tail gates a slice) is several nanoseconds. The preamplifier's tail sat on the same line, so its current, and with it the gain, was about 20% lower while TL1 tracked than while it latched: the preamplifier's output difference read 51 mV at the sampling edge and 64 mV after it. The trim current comes from vbt, which stayed within 0.4 mV, so the threshold moved by the trim current over the sampled gain, not the DC gain. This was the difference between the DC balance and the threshold step. The preamplifier's tail gate now takes vbn through an always-on NMOS (0.3/2 um, gate on vdd) into a 4/4 um MOS capacitor. The output difference then holds within 1% through the cycle, the threshold step on the schematic is 1.46 to 1.58 mV at every corner against 1.41 to 1.57 mV of DC balance, and the trim step rows now bisect the clocked slice's threshold (trimstep bench). The drawn slice reads 1.35 to 1.70 mV, except tap 1 at typ (see "Trim step at tap 1 at typ").
+
+Late decisions after a large one: three causes
+----------------------------------------------
+
+With the chain bench's new history (1 mV after 30 mV of the other sign, at taps 1, 8 and 15), the first extracted slice gave wrong or late decisions at slow at every tap, 744 ps being the latest valid time that the model bench had found. Probing showed three parts:
+
+- The preamplifier's output at the sampling edge was only half way from the previous 30 mV to the new 1 mV, because its gain moved with vbn (above) and the input mux was slow at tap 1. At 0.77 V the mux NMOS is off at slow and the 6 um PMOS has little overdrive. Doubling the mux PMOS to 12 um brought tap 1's 1 mV decision from 599 to 532 ps on the drawn slice.
+- TL1 regenerated from half a millivolt at about 65 ps per e-fold, so TL2 was still crossing over when the regenerative latch began.
+- The regenerative latch slewed its outputs at about 2.5 V/ns into the output latch, 450 ps for a fully driven input. A 9 um tail, a 4.5 um input pair and a 2.4 um PMOS cross pair took 77 ps off the worst case.
+
+With all three, the chain bench on the drawn slice gives no wrong or late decision at any corner, and a capture margin of 160 ps at slow (358 ps typ, 393 ps fast).
+
+A faster regenerative latch that was slower
+-------------------------------------------
+
+Widening the regenerative latch further did not help on the drawn slice. A 12 um tail cut the capture margin at slow from 93 to 1 ps, and a 6 um input pair to 59 ps, because the wider input pair loads TL2's outputs and the wider tail, drawn, adds capacitance at its drain. Both were undone. The mux (above) was the cause at tap 1.
+
+Offset spread dominated by TL1's latch pair (open)
+--------------------------------------------------
+
+``make offset-shares`` (see doc/offset_shares.rst) gave each device group's share at slow on the slice as it was: TL1's cross-coupled pair 41% of the variance at tap 8, TL1's input pair 32% and the preamplifier's pair 23%. One slice's threshold shift for 5 mV in series with one gate showed why. A device of TL1's cross pair moves the threshold by 1.26 times its own offset, because TL1's reset switch, on through the whole tracking half period, holds TL1's tracking gain to about 0.5, and the preamplifier's sampled gain was 1.5. The selfcal bench's 30 draws over taps 1, 8 and 15 at slow give the offset before trim in each draw's own steps. The aim is a sigma of at most 3.2 steps. Attempts:
+
+- Sampled gain restored (the gate filter above), preamplifier loads 1.8/0.16 um (0.2 um left a wrong decision at tap 1), TL1's reset switch 1.2 um (1.0 um was late). Kept: 4.75 steps on the schematic slice and 4.6 steps on the drawn one (30 draws each).
+- TL1's input pair 8/0.2 um, its cross pair 10/0.26 um and the preamplifier's pair 24 um. The shifts predicted 4.8 mV, or 3.2 steps, but the chain bench gave 6 wrong decisions at tap 1, and 15 once the mux was widened. The larger TL1 devices slow TL1's reset and couple its latched state back into the preamplifier.
+- TL1's input pair at 4/0.13 um for more tracking gain in the same area, with and without neutralising devices from each preamplifier output to TL1's opposite output. Late or wrong decisions at tap 1 in every form.
+- TL1's loads switched off while it latches, so that they no longer fight the cross pair. TL1's common mode then collapsed and TL2 lost its input.
+
+What is left is TL1's tracking gain, which is bounded by how fast the reset must clear a full decision (about 50 ps per e-fold) and by TL1's gm over its output capacitance. More TL1 current would raise both, but the power is within 4% of its limit until the clock tree's excess current (3.39 mA against 1.8 mA) is recovered. It stands in ``signoff/pending`` as offset_spread_steps.
+
+Residual offset of 3 mV in a silent simulation
+----------------------------------------------
+
+The selfcal bench's worst residual was 3.01 mV at slow, 1.6 of the 1.87 mV threshold steps of that design, although ngspice devices make no noise in transient. Three parts added up. The threshold step was 1.84 to 1.91 mV, larger than the DC step, because of the vbn kick above. The search's last bit leaves up to one step on one side. The MSB's carry is the largest step error of the DAC, since code 16 against code 15 weighs 16 units against 15 others and the 0.5/8 um units differ by about 5% each, which makes that one step about 27% uncertain; the worst draws had their final code next to 15 or 16. The majority plays no part without noise, and the replica's offset only scales every step of the die alike. With the sampled gain restored and the smaller step, the worst residual of the 30 draws is now 1.9 mV at slow on the drawn slice.
+
+Trim step at tap 1 at typ (open)
+--------------------------------
+
+On the drawn slice the threshold step is 1.93 mV at tap 1 at typ, against 1.52 to 1.70 mV at taps 8 and 15 and 1.35 to 1.70 mV at slow and fast. The thresholds at codes 16 and 15 lie symmetric about the tap (-0.97 and +0.97 mV), so the trim current there moves the decision by more than its DC balance. The schematic slice gives 1.58 mV at the same point. The drawn wiring at tap 1, where the preamplifier's tail has least headroom at typ, is the first suspect. No scaling of the trim unit fits every corner and tap into 1.3 to 1.7 mV with it, so it stands in ``signoff/pending``.
+

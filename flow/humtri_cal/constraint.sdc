@@ -19,12 +19,13 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # COMPARATOR DECISIONS
-# Chain bench (one extracted slice at tap 8), run on 2026-12-25: dout is valid at the latest 375.8 ps
-# after clkout's rising edge at slow (1 mV overdrive) and 152.0 ps at fast, and changes at the earliest
-# 236.5 ps after it at slow and 96.6 ps at fast. The worst of both corners binds at each. clkout is
+# Chain bench (extracted slices at taps 1, 8 and 15, 1 mV decisions some after 30 mV of the other
+# sign), run on 2026-12-25: dout is valid at the latest 350.5 ps after clkout's rising edge at slow
+# and 111.9 ps at fast, and changes at the earliest 185.0 ps after it at slow and 65.7 ps at fast.
+# The worst of both corners binds at each, with the maximum kept at the earlier 0.376 ns. clkout is
 # this block's clk port, so the delays count from the port and not from the tree's mean arrival.
 set_input_delay -clock clk -max 0.376 [get_ports {dout[*]}]
-set_input_delay -clock clk -min 0.097 [get_ports {dout[*]}]
+set_input_delay -clock clk -min 0.065 [get_ports {dout[*]}]
 
 # RESET
 # rst_n is asserted asynchronously and released through a two-flop synchroniser in each domain, so
