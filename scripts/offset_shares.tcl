@@ -193,9 +193,9 @@ proc deck {header netlist group tap count vdd} {
             $read [expr {$read + 0.01}] $delta [expr {$read + 0.05}] $delta [expr {$read + 0.06}]]
     }
 
-    # The deck keeps signoff's reltol of 1e-3: with 1e-4, 20 draws at tap 8 gave the same thresholds
-    # within 0.01 mV, for 1.7 times the CPU time.
-    set text "humtri offset shares, group $group, tap $tap\n.include \"$header\"\n.include \"$netlist\"\n"
+    # The deck runs at reltol 1e-3: with 1e-4, 20 draws at tap 8 gave the same thresholds within
+    # 0.01 mV, for 1.7 times the CPU time.
+    set text "humtri offset shares, group $group, tap $tap\n.include \"$header\"\n.include \"$netlist\"\n.options reltol=1e-3\n"
     append text "$shared\n* CLOCKS\n$clocks\n* CONTROL AND SEARCH\nvlow low 0 0\nvhigh high 0 {vdd}\nvsteps steps 0 pwl($pwl)\n"
     for {set k 1} {$k <= $count} {incr k} {
         append text "\n* SLICE $k\n"
