@@ -9,11 +9,11 @@ short L for gm/Id near
 weak inversion} -440 75 0 0 0.2 0.2 {}
 T {four fingers share the drains
 to cut output capacitance} 190 75 0 0 0.2 0.2 {}
-T {triode load, 1.8/0.16 um: 0.13 um
-gave a gain of 1.5 at tap 8 at slow;
-0.2 um left a 1 mV decision after
-30 mV of the other sign wrong at
-tap 1 at slow} -440 -125 0 0 0.2 0.2 {}
+T {triode load, 1.8 um: the drawn
+outputs carry 11 fF of wiring;
+0.16 um long raised the gain at slow
+to 2.4 but left 23 of 60 recovery
+samples wrong at slow} -440 -125 0 0 0.2 0.2 {}
 T {15 tail units of 10 uA} 90 205 0 0 0.2 0.2 {}
 T {gate filter, an always-on NMOS into
 0.2 pF: TL1 and TL2 kick vbn by 20 mV at
@@ -67,8 +67,8 @@ N -180 240 -180 270 {}
 N -180 270 -180 300 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -120 60 0 0 {name=M1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 60 0 1 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -120 -110 0 0 {name=M3 l=0.16u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -110 0 1 {name=M4 l=0.16u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -120 -110 0 0 {name=M3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -110 0 1 {name=M4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=M5 l=0.5u w=2u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 1 0 {name=M7 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -300 160 3 0 {name=l11 lab=vdd}

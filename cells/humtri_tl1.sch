@@ -17,10 +17,11 @@ T {tail, 10 bias units of 10 uA} 90 365 0 0 0.2 0.2 {}
 T {triode load, about 0.25 V
 drop at 50 uA} 400 -240 0 0 0.2 0.2 {}
 T {triode load, matched to M8} -540 -245 0 0 0.2 0.2 {}
-T {reset switch, 1.2 um: clears a full-swing
+T {reset switch, clears a full-swing
 decision within the tracking half period
-at slow; 1.5 um held the tracking gain to
-0.5, 1.0 um left 1 mV decisions late} 100 -210 0 0 0.2 0.2 {}
+at slow; it holds TL1's tracking gain near
+0.5, and 1.2 um, for more, lost a
+recovery sample at slow} 100 -210 0 0 0.2 0.2 {}
 N -580 -360 -340 -360 {}
 N -340 -360 10 -360 {}
 N 10 -360 340 -360 {}
@@ -114,7 +115,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 140 250 0 1 {name=M6 l=0.13u w=2u ng=1 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 380 0 0 {name=M7 l=0.5u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 -260 0 1 {name=M8 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} -360 -260 0 0 {name=M9 l=0.5u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -20 -180 0 0 {name=M10 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -20 -180 0 0 {name=M10 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {ipin.sym} -580 60 0 0 {name=p1 lab=inp}
 C {ipin.sym} -580 120 0 0 {name=p2 lab=inn}
 C {opin.sym} 620 -100 0 0 {name=p3 lab=outp}

@@ -146,7 +146,7 @@ The third landing was read whole, its fresh-clone CI was run with an empty HOME,
    * - W1
      - The trim range covers only 2.3 to 2.9 sigma of the offset before trim (9.88 mV at slow), so about one ADC in ten has a comparator at an end of its range. convert_mismatch left 3 of 30 slices at an end.
      - serious
-     - The shares were measured (``make offset-shares``): TL1's latch pair, referred through TL1's tracking gain of about 0.5, is the largest part. The preamplifier's sampled gain was restored (W2), its loads lengthened, and TL1's reset switch weakened. The target of 3.2 steps is not reached yet.
+     - The shares were measured (``make offset-shares``): TL1's latch pair, referred through TL1's tracking gain of about 0.5, is the largest part. The preamplifier's sampled gain was restored (W2). Longer preamplifier loads and a weaker TL1 reset switch gave 4.78 steps but failed the recovery row, and larger TL1 pairs failed the chain bench, so the target of 3.2 steps is not reached yet.
      - offset_spread_steps (selfcal, 30 draws at slow, sigma in the draw's own steps) and cal_fault_mismatch, both in ``signoff/pending`` while they miss.
    * - W2
      - The trim step rows read the preamplifier's DC balance, while the threshold moves 20 to 70% further a code.

@@ -167,7 +167,7 @@ With the chain bench's new history (1 mV after 30 mV of the other sign, at taps 
 - TL1 regenerated from half a millivolt at about 65 ps per e-fold, so TL2 was still crossing over when the regenerative latch began.
 - The regenerative latch slewed its outputs at about 2.5 V/ns into the output latch, 450 ps for a fully driven input. A 9 um tail, a 4.5 um input pair and a 2.4 um PMOS cross pair took 77 ps off the worst case.
 
-With all three, the chain bench on the drawn slice gives no wrong or late decision at any corner, and a capture margin of 160 ps at slow (358 ps typ, 393 ps fast).
+With all three, the chain bench on the drawn slice gave no wrong or late decision at any corner, and a capture margin of 160 ps at slow (358 ps typ, 393 ps fast); with the loads and TL1's reset switch back at 1.8/0.13 and 1.5 um for the recovery row (see "Offset spread dominated by TL1's latch pair"), 136 ps at slow.
 
 A faster regenerative latch that was slower
 -------------------------------------------
@@ -179,7 +179,7 @@ Offset spread dominated by TL1's latch pair (open)
 
 ``make offset-shares`` (see doc/offset_shares.rst) gave each device group's share at slow on the slice as it was: TL1's cross-coupled pair 41% of the variance at tap 8, TL1's input pair 32% and the preamplifier's pair 23%. One slice's threshold shift for 5 mV in series with one gate showed why. A device of TL1's cross pair moves the threshold by 1.26 times its own offset, because TL1's reset switch, on through the whole tracking half period, holds TL1's tracking gain to about 0.5, and the preamplifier's sampled gain was 1.5. The selfcal bench's 30 draws over taps 1, 8 and 15 at slow give the offset before trim in each draw's own steps. The aim is a sigma of at most 3.2 steps. Attempts:
 
-- Sampled gain restored (the gate filter above), preamplifier loads 1.8/0.16 um (0.2 um left a wrong decision at tap 1), TL1's reset switch 1.2 um (1.0 um was late). Kept: 4.75 steps on the schematic slice and 4.6 steps on the drawn one (30 draws each).
+- Sampled gain restored (the gate filter above), preamplifier loads 1.8/0.16 um (0.2 um left a wrong decision at tap 1), TL1's reset switch 1.2 um (1.0 um was late): 4.75 steps on the schematic slice and 4.78 on the drawn one (30 draws each). The recovery bench at slow then gave 23 wrong decisions of 60, after steps down from the top of the range, and 1 with the loads back at 0.13 um; only with the reset switch back at 1.5 um as well did it give none (each with the 12 um mux, which alone was not the cause). Kept: the filter, the mux and the regen; the loads and the reset switch went back.
 - TL1's input pair 8/0.2 um, its cross pair 10/0.26 um and the preamplifier's pair 24 um. The shifts predicted 4.8 mV, or 3.2 steps, but the chain bench gave 6 wrong decisions at tap 1, and 15 once the mux was widened. The larger TL1 devices slow TL1's reset and couple its latched state back into the preamplifier.
 - TL1's input pair at 4/0.13 um for more tracking gain in the same area, with and without neutralising devices from each preamplifier output to TL1's opposite output. Late or wrong decisions at tap 1 in every form.
 - TL1's loads switched off while it latches, so that they no longer fight the cross pair. TL1's common mode then collapsed and TL2 lost its input.
@@ -189,7 +189,7 @@ What is left is TL1's tracking gain, which is bounded by how fast the reset must
 Residual offset of 3 mV in a silent simulation
 ----------------------------------------------
 
-The selfcal bench's worst residual was 3.01 mV at slow, 1.6 of the 1.87 mV threshold steps of that design, although ngspice devices make no noise in transient. Three parts added up. The threshold step was 1.84 to 1.91 mV, larger than the DC step, because of the vbn kick above. The search's last bit leaves up to one step on one side. The MSB's carry is the largest step error of the DAC, since code 16 against code 15 weighs 16 units against 15 others and the 0.5/8 um units differ by about 5% each, which makes that one step about 27% uncertain; the worst draws had their final code next to 15 or 16. The majority plays no part without noise, and the replica's offset only scales every step of the die alike. With the sampled gain restored and the smaller step, the worst residual of the 30 draws is now 1.9 mV at slow on the drawn slice.
+The selfcal bench's worst residual was 3.01 mV at slow, 1.6 of the 1.87 mV threshold steps of that design, although ngspice devices make no noise in transient. Three parts added up. The threshold step was 1.84 to 1.91 mV, larger than the DC step, because of the vbn kick above. The search's last bit leaves up to one step on one side. The MSB's carry is the largest step error of the DAC, since code 16 against code 15 weighs 16 units against 15 others and the 0.5/8 um units differ by about 5% each, which makes that one step about 27% uncertain; the worst draws had their final code next to 15 or 16. The majority plays no part without noise, and the replica's offset only scales every step of the die alike. With the sampled gain restored and the smaller step, the worst residual of the 30 draws was 1.9 mV at slow on the drawn slice with the longer loads; the README gives the CI run's figure for the signed-off design.
 
 Trim step at tap 1 at typ (open)
 --------------------------------

@@ -9,7 +9,7 @@ set size {
     mux.n       {1    0.13 1}
     mux.p       {12   0.13 8}
     pa.in       {16   0.13 4}
-    pa.load     {1.8  0.16 1}
+    pa.load     {1.8  0.13 1}
     pa.tail     {30   0.5  15}
     pa.series   {0.3  2    2}
     pa.cap      {4    4    2}
@@ -20,7 +20,7 @@ set size {
     tl1.clock   {2    0.13 2}
     tl1.tail    {20   0.5  10}
     tl1.load    {1.6  0.5  1}
-    tl1.reset   {1.2  0.13 1}
+    tl1.reset   {1.5  0.13 1}
     tl2.in      {1.5  0.13 2}
     tl2.cross   {1    0.13 2}
     tl2.clock   {4    0.13 2}

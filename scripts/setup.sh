@@ -4,10 +4,10 @@ set -euo pipefail
 
 if [ "$(id -u)" = 0 ]; then
   apt-get update -qq
-  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils >/dev/null
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils time >/dev/null
 else
   sudo apt-get update -qq
-  sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils >/dev/null
+  sudo DEBIAN_FRONTEND=noninteractive apt-get install -y -qq tcl tcllib make gnuplot-nox coreutils time >/dev/null
 fi
 
 for tool in tclsh make gnuplot xschem ngspice iverilog vvp magic signoff stdbuf python3 yosys openroad; do

@@ -89,13 +89,16 @@ The project's own rows in `signoff/humtri.toml`:
 | trim_step_tap1, _tap8, _tap15 | trimstep, slices at taps 1, 8 and 15 with the gm-tracking unit on the macro's ladder, the threshold's step from code 16 to 15 by bisection | 1.3 to 1.7 mV, every corner |
 | chain_decisions | slices at taps 1, 8 and 15, overdrives of 1, 30 and 50 mV of alternating sign from each threshold, with 1 mV after 30 mV of the other sign | no wrong or late decision, every corner |
 | capture_margin | the same | dout valid at least 100 ps before clkout's falling edge for every 1 mV decision, at slow |
-| model_trim_step | the model bench, the step from code 16 to 15 at all 15 taps as the model carries it | at least 1.3 mV, at slow |
+| model_trim_step | the model bench, the step from code 16 to 15 at all 15 taps as the model carries it (the threshold's, by bisection) | at least 1.3 mV, at slow |
+| model_offset_code16 | the model bench, each tap's offset at code 16 without mismatch, in that tap's own step | at most 1 step, every corner |
+| offset_spread_steps | selfcal, 30 draws over taps 1, 8 and 15: the offset at code 16 in the draw's own mean step | sigma at most 3.2 steps, at slow |
+| cal_fault_mismatch | convert_mismatch, the same two draws as ramp_mismatch | cal_fault low at the end of calibration |
 
 Planted faults, each a patch that signoff applies to a copy of the project:
 
 | fault | configuration | slip | caught by |
 | --- | --- | --- | --- |
-| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 53 units instead of 35 | meant for trim_step_tap8, which misses it now that the row takes the threshold's step: 1.41, 1.29 and 1.41 mV at slow, typ and fast with the fault, 1.82, 1.88 and 1.93 mV without it (the trim DAC bench's balance gives about 0.98 mV with the fault) |
+| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 54 units instead of 45 | trim_step_tap8 at fast (about 1.17 mV against 1.3 to 1.7; at slow and typ the step stays just inside the window) |
 | `tests/faults/srlatch_pulldown_gate.patch` | `signoff/humtri_slice.toml` | the output latch's q pull-down gated from the wrong regen output, in the schematic | LVS, since the latch is drawn; on the schematic slice it also misses capture_margin (56.75 ps at slow, `signoff sim` of the chain bench with `--schematic` on a patched copy, 2026-12-25) |
 | `tests/faults/tl1_input_length.patch` | `signoff/humtri_slice.toml` | TL1's input pair drawn with the cross pair's 0.13 um length | LVS |
 | `tests/faults/bias_replica_tail.patch` | `signoff/humtri.toml` | the tail of the trim unit's replica pair given 5 units instead of 15 | model_trim_step: the model bench's step, which the model carries, falls to about 0.7 mV |
@@ -108,12 +111,12 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 231.9 ns simulated, scored from 5 ns after cal_done, each code read 4.5 ns after its sampling edge | 19 to 21 min a corner (CI run of b406b09, extracted slice) |
 | convert_mismatch | its own deck on the convert harness, with the kit's mismatch, two fixed seeds at typ: the same calibration, then a ramp from 0.742 to 1.058 V over 40 ns (2.4 samples a code, at least 2 required), the fifteen trim codes and cal_fault; 200.9 ns simulated | about 0.87 of convert's (45 CPU min for both samples in `signoff sim` on a shared machine, where convert took 31) |
 | recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of b406b09, extracted slice) |
-| selfcal | one slice at tap 8 with the logic, one mismatch draw a run: threshold at codes 16, 12 and 20 by bisection over +-45 mV to 0.044 mV, calibration by the logic, threshold after trim | about 43 CPU min for 30 runs at slow |
+| selfcal | one slice with the logic, one mismatch draw a run, at taps 8, 15 and 1 in turn by seed: threshold at code 16 by bisection over +-45 mV to 0.044 mV, at codes 12 and 20 over +-5 mV around four steps from it, calibration by the logic, threshold after trim over +-8 mV; the offset before trim also in the draw's own mean step | about 2 CPU min a run at slow |
 | chain | slices at taps 1, 8 and 15 on one ladder: their thresholds by bisection of held inputs, then 15 samples of 1, 30 and 50 mV from those thresholds with the sign changing every cycle, including 1 mV after 30 mV of the other sign: late or wrong decisions, dout valid, capture margin to clkout, each also by tap | about 1 min |
 | trimstep | slices at taps 1, 8 and 15 on one ladder: the threshold at trim codes 16 and 15, each by bisection of a held input over +-30 mV to 0.059 mV | about 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
 | kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
-| model | command: one slice at each of the 15 taps (the preamplifier's balance at all 32 codes, the threshold at code 16 by bisection, the decision delay at 30 mV and 1 mV, the logic's search on the transistors, the threshold after trim), the 15 slices' front end (AC and .noise from the 50 ohm input), the clock tree's delays, the offset spread of 30 mismatch chains at DC; then the model with the logic in Icarus (scripts/model_run.tcl) | about 9.5 min a corner |
+| model | command: one slice at each of the 15 taps (the preamplifier's balance at all 32 codes, the thresholds at codes 16 and 15 by bisection, the decision delay at 30 mV and 1 mV, the logic's search on the transistors, the threshold after trim), the 15 slices' front end (AC and .noise from the 50 ohm input), the clock tree's delays, the offset spread of 30 mismatch chains at DC; then the model with the logic in Icarus (scripts/model_run.tcl). The model's code-by-code shift is the DC balance scaled to the threshold's step at each tap | about 12 min a corner |
 | logic | command, no corners: the self-checking bench of humtri_cal around the model (46 checks) and the reset test in Icarus | under 30 s |
 | flow | command, no corners: humtri_cal through the kit's stock OpenROAD flow (flow/run_flow.tcl), then OpenSTA at slow and at fast alone with a 5% derate, router and KLayout DRC counts | 4 to 6 min on 2 cores |
 | tone | the convert macro deck with 64 coherent samples of a 484 MHz tone, outside CI (`make tone-transistors`) | about 25 min a corner |
@@ -123,6 +126,21 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 The recovery bench calibrates the macro and then steps to every tap +-9.4 mV from both ends of the range. It prints the wrong decisions, the step's lead before the slices' sampling edge and the worst deviation of any tap from its rest value at a sampling instant, with the rest values taken while the input waits before the steps. The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns, so a level leads its sample by 0.1 ns plus the clock tree's delay.
 
 The selfcal bench runs two decks with one netlist and one seed. The logic sits in the first, because a d_cosim instance runs one transient only, and the bisections in the second. The preamplifier's output offset at the first point of each deck must agree within 20 uV, which shows that both decks saw the same draw.
+
+## Coverage
+
+`make coverage` runs the selfcal bench's 30 draws (taps 8, 15 and 1 in turn) at typ and at fast with 1.08 V and 125 C, corners that the sign-off does not judge them at. It ran once on 2026-12-25 on commit 7f7c71c (the circuits that CI signs off; later commits change benches and documents), beside the same draws at slow from `signoff sim` of that commit for comparison. Figures are signoff's: the sigma is the sample deviation of the 30 draws.
+
+| figure | slow (sign-off) | typ | fast, 1.08 V, 125 C |
+| --- | --- | --- | --- |
+| offset at code 16, sigma of the draws (mV) | 7.3 | 10.7 | 10.2 |
+| the same in each draw's own step (sigma, limit 3.2 at slow) | 4.78 | 6.84 | 8.57 |
+| threshold step, mean over codes 12 to 20 (mV) | 1.45 to 1.80 | 1.44 to 1.76 | 1.14 to 1.32 |
+| worst residual offset after trim (mV, limit 4.7) | 1.91 | 2.72 | 2.03 |
+| fewest codes from an end of the range (limit 1) | 7 | 3 | 0 |
+| draws with cal_fault | 0 | 0 | 1 |
+
+At fast with 1.08 V and 125 C one draw (sample 14, tap 8) ended at an end code and raised cal_fault. That crossing has the lowest preamplifier gain and the smallest step (1.14 to 1.32 mV, below the 1.3 to 1.7 mV window), so the spread is largest in steps there. The spread stands in `signoff/pending` as offset_spread_steps.
 
 ## Crossings
 
