@@ -156,7 +156,7 @@ In the CI run of a0e8b73, threshold_agreement passed at fast with 1.996 mV again
 Preamplifier gain moved by the clocked tails
 --------------------------------------------
 
-One extracted slice at tap 1 at slow, with vbn, the preamplifier's tail and its outputs probed through a clock cycle (the chain deck with a 30 mV input), showed vbn at 464 mV while clk was high and 485 mV while it was low. The clocked tail switches of TL1 and TL2 kick their mirrors' gates at each edge, and vbn's own time constant (the bias diode into some 0.4 pF of tail gates a slice) is several nanoseconds. The preamplifier's tail sat on the same line, so its current, and with it the gain, was about 20% lower while TL1 tracked than while it latched: the preamplifier's output difference read 51 mV at the sampling edge and 64 mV after it. The trim current comes from vbt, which stayed within 0.4 mV, so the threshold moved by the trim current over the sampled gain, not the DC gain. This was the difference between the DC balance and the threshold step. The preamplifier's tail gate now takes vbn through an always-on NMOS (0.3/2 um, gate on vdd) into a 4/4 um MOS capacitor. The output difference then holds within 1% through the cycle, the threshold step on the schematic is 1.46 to 1.58 mV at every corner against 1.41 to 1.57 mV of DC balance, and the trim step rows now bisect the clocked slice's threshold (trimstep bench). The drawn slice reads 1.35 to 1.70 mV, except tap 1 at typ (see "Trim step at tap 1 at typ").
+One extracted slice at tap 1 at slow, with vbn, the preamplifier's tail and its outputs probed through a clock cycle (the chain deck with a 30 mV input), showed vbn at 464 mV while clk was high and 485 mV while it was low. The clocked tail switches of TL1 and TL2 kick their mirrors' gates at each edge, and vbn's own time constant (the bias diode into some 0.4 pF of tail gates a slice) is several nanoseconds. The preamplifier's tail sat on the same line, so its current, and with it the gain, was about 20% lower while TL1 tracked than while it latched: the preamplifier's output difference read 51 mV at the sampling edge and 64 mV after it. The trim current comes from vbt, which stayed within 0.4 mV, so the threshold moved by the trim current over the sampled gain, not the DC gain. This was the difference between the DC balance and the threshold step. The preamplifier's tail gate now takes vbn through an always-on NMOS (0.3/2 um, gate on vdd) into a 4/4 um MOS capacitor. The output difference then holds within 1% through the cycle, the threshold step on the schematic is 1.46 to 1.58 mV at every corner against 1.41 to 1.57 mV of DC balance, and the trim step rows now bisect the clocked slice's threshold (trimstep bench). The drawn slice reads 1.35 to 1.70 mV, except tap 1 at typ (see "Trim step at tap 1").
 
 Late decisions after a large one: three causes
 ----------------------------------------------
@@ -191,8 +191,8 @@ Residual offset of 3 mV in a silent simulation
 
 The selfcal bench's worst residual was 3.01 mV at slow, 1.6 of the 1.87 mV threshold steps of that design, although ngspice devices make no noise in transient. Three parts added up. The threshold step was 1.84 to 1.91 mV, larger than the DC step, because of the vbn kick above. The search's last bit leaves up to one step on one side. The MSB's carry is the largest step error of the DAC, since code 16 against code 15 weighs 16 units against 15 others and the 0.5/8 um units differ by about 5% each, which makes that one step about 27% uncertain; the worst draws had their final code next to 15 or 16. The majority plays no part without noise, and the replica's offset only scales every step of the die alike. With the sampled gain restored and the smaller step, the worst residual of the 30 draws was 1.9 mV at slow on the drawn slice with the longer loads; the README gives the CI run's figure for the signed-off design.
 
-Trim step at tap 1 at typ (open)
---------------------------------
+Trim step at tap 1 (open)
+-------------------------
 
-On the drawn slice the threshold step is 1.93 mV at tap 1 at typ, against 1.52 to 1.70 mV at taps 8 and 15 and 1.35 to 1.70 mV at slow and fast. The thresholds at codes 16 and 15 lie symmetric about the tap (-0.97 and +0.97 mV), so the trim current there moves the decision by more than its DC balance. The schematic slice gives 1.58 mV at the same point. The drawn wiring at tap 1, where the preamplifier's tail has least headroom at typ, is the first suspect. No scaling of the trim unit fits every corner and tap into 1.3 to 1.7 mV with it, so it stands in ``signoff/pending``.
+On the drawn slice with 0.16 um preamplifier loads the threshold step was 1.93 mV at tap 1 at typ, against 1.52 to 1.70 mV at taps 8 and 15 and 1.35 to 1.70 mV at slow and fast. With the loads back at 0.13 um, tap 1 reads 1.23 mV at fast and 1.70 mV at typ. The thresholds at codes 16 and 15 lie symmetric about the tap (-0.97 and +0.97 mV), so the trim current there moves the decision by more than its DC balance. The schematic slice gives 1.58 mV at the same point. The drawn wiring at tap 1, where the preamplifier's tail has least headroom at typ, is the first suspect. No scaling of the trim unit fits every corner and tap into 1.3 to 1.7 mV with it, so it stands in ``signoff/pending``.
 
