@@ -13,50 +13,51 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit b406b09), unless a row says otherwise. Both configurations ended SIGNOFF PASS, with all five planted faults caught. The macro decks, the selfcal bench and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics. signoff marks such rows "met on the schematic" because those undrawn cells are schematics. The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same table with each figure's source, and the model's long records.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit 49a3e5e), unless a row says otherwise. The slice configuration ended SIGNOFF PASS with both planted layout faults caught. The macro decks, the selfcal, trim step and chain benches and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics, so signoff marks such rows "met on the schematic". The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same figures with their sources.
 
 | row | limit | figure | corner | source | status |
 | --- | --- | --- | --- | --- | --- |
-| ramp_typ | at most 1 LSB | 0.029 LSB | typ | extracted slice | met |
-| ramp | at most 1 LSB | 0.089 LSB at slow (typ 0.029, fast 0.030) | every corner | extracted slice | met |
-| recovery | 0 wrong of 60 | 0 (lead 547 to 548 ps, worst tap 4.26 mV off) | slow | extracted slice | met |
-| power | at most 14 mW | 13.44 mW (slow 10.51, fast 16.86, not judged) | typ | extracted slice | met |
-| residual_offset, 30 draws | at most 4.7 mV | 3.01 mV | slow | extracted slice | met |
-| trim_in_range, 30 draws | at least 1 code | 1 code (the draw with 26.9 mV before trim) | slow | extracted slice | met, with no margin |
-| offset_before_trim, 30 draws | reported only | 0.07 to 26.87 mV | slow | extracted slice | measured |
+| ramp_typ | at most 1 LSB | 0.090 LSB | typ | extracted slice | met |
+| ramp | at most 1 LSB | 0.163 LSB at slow (typ 0.090, fast 0.081) | every corner | extracted slice | met |
+| recovery | 0 wrong of 60 | 0 | slow | extracted slice | met |
+| power | at most 14 mW | 13.50 mW (slow 10.48, fast 16.94, not judged) | typ | extracted slice | met, 0.06 mW above the 13.44 mW held before |
+| residual_offset, 30 draws | at most 4.7 mV | 2.16 mV | slow | extracted slice | met |
+| trim_in_range, 30 draws | at least 1 code | 5 codes | slow | extracted slice | met |
+| offset_before_trim, 30 draws | reported only | -13.1 to +16.1 mV, sigma 7.09 mV | slow | extracted slice | measured |
 | cal_time | at most 1000 ns | 701.6 ns | every corner | model and logic | met |
-| threshold_agreement | at most 2 mV | 1.153 mV at fast (slow 0.561, typ 0.619); with the model's noise on 1.996 mV (printed) | every corner | model against extracted slice | met |
-| dnl (stretch) | at most 0.3 LSB | 0.072 LSB (0.968 with the trim held at code 16) | slow | model | met |
-| enob (stretch) | at least 3.6 bits | 3.766 bits at slow (typ 3.860, fast 3.856) | every corner | model | met |
-| logic_bench | 0 | 0 failed of 46 checks | no corners | logic around the model | met |
-| logic_reset | 0 | 0 unknown outputs | no corners | logic, Icarus | met |
-| flow_violations | 0 | 0 | slow and fast Liberty | routed logic | met |
-| flow_setup | at least 0 ns | 0.031 ns (slow) | slow and fast, 5% derate | routed logic | met |
-| flow_hold | at least 0 ns | 0.113 ns (fast) | slow and fast, 5% derate | routed logic | met |
-| slice_threshold | within 18.75 mV | -0.997 mV worst (1 mV steps of its ramp) | typ, slow, fast | extracted slice | met |
-| slice DRC and LVS | zero errors, match | zero, match; 26.0 x 82.4 um (2151 um^2), 289 fF of wiring | | drawn slice | met |
-| ramp_mismatch (project) | at most 1 LSB | 0.530 LSB (draw 1), 0.081 LSB (draw 2) | typ | extracted slice | met |
-| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.415 to 1.566 mV | every corner | schematic leaf cells | met |
-| model_trim_step (project) | at least 1.3 mV | 1.414 mV | slow | model bench, extracted slice | met |
+| threshold_agreement | at most 2 mV | 0.377 mV at fast (slow 0.233, typ 0.270) | every corner | model against extracted slice | met |
+| dnl (stretch) | at most 0.3 LSB | 0.087 LSB | slow | model | met |
+| enob (stretch) | at least 3.6 bits | 3.854 bits at slow (typ 3.870, fast 3.874) | every corner | model | met |
+| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.35 to 1.70 mV, but tap 1 at fast 1.23 mV | every corner | extracted slice, threshold by bisection | tap 1 missed (pending), taps 8 and 15 met |
+| model_trim_step (project) | at least 1.3 mV | 1.477 mV | slow | model bench, extracted slice | met |
+| model_offset_code16 (project) | at most 1 step | 0.583 steps at typ (slow 0.496, fast 0.558) | every corner | model bench, extracted slice | met |
+| offset_spread_steps (project) | sigma at most 3.2 steps | 4.59 steps (7.09 mV, steps of 1.45 to 1.72 mV) | slow | extracted slice | missed (pending) |
 | chain_decisions (project) | 0 | 0 at typ, slow and fast | all | extracted slice | met |
-| capture_margin (project) | at least 100 ps | 135 ps (typ 302, fast 353, not judged) | slow | extracted slice | met |
+| capture_margin (project) | at least 100 ps | 134.5 ps (typ 350.6, fast 380.6, not judged) | slow | extracted slice | met |
+| slice_threshold | within 18.75 mV | -0.997 mV worst | typ, slow, fast | extracted slice | met |
+| slice DRC and LVS | zero errors, match | zero, match; 26.0 x 83.9 um (2190 um^2), 298 fF of wiring | | drawn slice | met |
 
-threshold_agreement compares the transistors' search, which is silent because ngspice devices make no noise in transient, with the logic's search on the model with its noise off. With the model's noise estimate on (1.02 mV rms at fast), its calibration ends one code away at three comparators and the figure is 1.996 mV; the model run prints that beside the judged one. Most of what remains is the trim step, which the model takes from the DC balance and which is smaller than the transistors' threshold step (`signoff/pending`, trim_step_threshold).
+The rows ramp_mismatch and cal_fault_mismatch (the two convert_mismatch draws at typ), logic_bench, logic_reset, the flow rows and the three planted faults of `signoff/humtri.toml` were still running when these figures were read; their outcome and the CPU minutes of the run are in the closing paragraph of this section once the run has ended. In `signoff sim` of commit b23d1d3 on 2026-12-25, with the 0.16 um loads that this commit undid, both convert_mismatch draws ended with cal_fault = 0 (code errors 0.12 and 0.18 LSB), where the earlier design raised cal_fault in both.
 
-The convert_mismatch draws gave these trim codes for slices 1 to 15, so neighbours differ and a crossed trim bus shows:
+The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, against 9.88 mV at tap 8 alone before this work, and every draw ends at least 5 codes from an end of its range (1 code before). The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair"). The threshold step at tap 1 reads 1.23 mV at fast and 1.70 mV at typ, and stands in `signoff/pending`.
 
-| draw | codes |
+The CPU budget for the whole of .ci/run is 150 CPU minutes. .ci/run prints its own CPU time and each configuration's. Measured CPU minutes of the single benches in this session (one ngspice thread each, on a shared machine, so the figures run high):
+
+| bench or check | CPU min |
 | --- | --- |
-| 1 | 18 21 13 20 22 9 14 14 13 31 16 20 16 11 0 |
-| 2 | 10 7 25 20 13 10 28 13 19 21 15 11 13 14 31 |
+| convert, a corner (reltol 2e-3) | about 23 (1394 s at typ measured on a loaded machine) |
+| recovery, slow | about 25 |
+| convert_mismatch, a draw (40 ns ramp) | about 22 |
+| selfcal, 30 draws at slow | about 60 |
+| model, a corner | about 12 |
+| trimstep, chain, a corner each | about 1 each |
+| flow | about 10 |
+| logic | under 1 |
+| slice configuration (DRC, LVS, PEX, slice bench, two LVS faults) | about 2 |
+| faults of humtri.toml (trim step at three corners, model at slow, logic) | about 16 |
+| sum, with the build and tests | about 250 |
 
-Three of the thirty slices ended at a code at the end of the trim range (31 or 0), which the logic flags as cal_fault by its design. The bench of that run did not print cal_fault. Its own deck, with the shorter ramp, gave the same codes in `signoff sim` at typ, cal_fault = 1 in both draws, and code errors of 0.630 and 0.143 LSB. The ramp's code error stays within the row (0.53 LSB in draw 1 of the CI run), but the trim range is too narrow for the offsets of the drawn slice with its lower preamplifier gain: at slow the 30 selfcal draws reach 26.9 mV before trim against a range of about +-23 mV at tap 8. This stands in `signoff/pending` as trim_range_macro.
-
-`make tone-transistors` (outside CI, commit 5b4ce15, the same circuits) converted 64 coherent samples of a 484 MHz tone on the calibrated macro: 3.739 bits at slow and 3.973 bits at typ, with the tone's amplitude in the codes 0.933 and 0.975 of the input's; the model gave 3.763 and 3.769 bits for the same record length.
-
-That CI run took 2923 s (48.7 min) on 8 cores, over the 30 minutes aimed at (`signoff/pending`, ci_time). The build and tests took under a minute. The convert and recovery decks ran from the start (19 to 23 min); selfcal's 30 runs, then the three model benches (9.5 min each) and the flow took the other cores, so the two convert_mismatch decks started 16 and 20 min in and ended the checks at 39.8 min. The planted faults then took 8.6 min, most of it the model bench at slow under the replica-tail fault. The run before it, of a0e8b73, took 2963 s and gave the same figures except threshold_agreement, which it judged with the model's noise on (1.996 mV at fast). The run after it, of d5064aa (documents and the parameter files' first lines only), gave the same table in 3124 s (52.1 min), with the convert_mismatch decks starting 16.7 and 20.3 min in and the faults taking 10.3 min.
-
-The open items, with their reasons, are in `signoff/pending`, which CI prints.
+This is over the budget; it stands in `signoff/pending` as ci_time with the attempts made.
 
 ![codes against input at typ](doc/convert_typ.png)
 
