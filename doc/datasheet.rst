@@ -106,7 +106,7 @@ In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 
 Results
 -------
 
-Every row of the specification and the project's own rows, from the fresh-clone CI run of commit b406b09 (2026-12-25), which ended SIGNOFF PASS on both configurations with all five planted faults caught. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
+The specification's rows and the project's own, from the fresh-clone CI run of commit 49a3e5e (2026-12-25), as far as that run had reached when this page was written (the convert_mismatch rows, the logic and flow rows and the planted faults of the macro's configuration were still running; the README gives their outcome). The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -119,155 +119,131 @@ Every row of the specification and the project's own rows, from the fresh-clone 
      - run
    * - ramp_typ
      - at most 1 LSB
-     - 0.029 LSB
+     - 0.090 LSB
      - typ
      - transistors, extracted slice
-     - CI b406b09
+     - CI 49a3e5e
    * - ramp
      - at most 1 LSB
-     - 0.089 LSB at slow (typ 0.029, fast 0.030)
+     - 0.163 LSB at slow (typ 0.090, fast 0.081)
      - every corner
      - transistors, extracted slice
-     - CI b406b09
+     - CI 49a3e5e
    * - recovery
      - 0 wrong of 60
-     - 0 (lead 547 to 548 ps, worst tap 4.26 mV off)
+     - 0
      - slow
      - transistors, extracted slice
-     - CI b406b09
+     - CI 49a3e5e
    * - power
      - at most 14 mW
-     - 13.44 mW (slow 10.51, fast 16.86, not judged)
+     - 13.50 mW (slow 10.48, fast 16.94, not judged)
      - typ
      - transistors, extracted slice
-     - CI b406b09
+     - CI 49a3e5e
    * - residual_offset, 30 draws
      - at most 4.7 mV
-     - 3.01 mV
+     - 2.16 mV
      - slow
-     - transistors, extracted slice
-     - CI b406b09
+     - transistors, extracted slice, taps 1, 8 and 15
+     - CI 49a3e5e
    * - trim_in_range, 30 draws
      - at least 1 code
-     - 1 code
+     - 5 codes
      - slow
      - transistors, extracted slice
-     - CI b406b09
+     - CI 49a3e5e
    * - offset_before_trim, 30 draws
      - reported only
-     - 0.07 to 26.87 mV
+     - -13.1 to +16.1 mV, sigma 7.09 mV
      - slow
      - transistors, extracted slice
-     - CI b406b09
+     - CI 49a3e5e
+   * - offset_spread_steps (project)
+     - sigma at most 3.2 steps
+     - 4.59 steps
+     - slow
+     - transistors, extracted slice
+     - CI 49a3e5e, missed (pending)
    * - cal_time
      - at most 1000 ns
      - 701.6 ns
      - every corner
-     - model with the logic
-     - CI b406b09
+     - model and logic
+     - CI 49a3e5e
    * - threshold_agreement
      - at most 2 mV
-     - 1.153 mV at fast (slow 0.561, typ 0.619); 1.996 mV with the model's noise on
+     - 0.377 mV at fast (slow 0.233, typ 0.270)
      - every corner
-     - model against transistors, extracted slice
-     - CI b406b09
+     - model against extracted slice
+     - CI 49a3e5e
    * - dnl (stretch)
      - at most 0.3 LSB
-     - 0.072 LSB
+     - 0.087 LSB
      - slow
      - model
-     - CI b406b09
+     - CI 49a3e5e
    * - enob (stretch)
      - at least 3.6 bits
-     - 3.766 bits at slow (typ 3.860, fast 3.856)
+     - 3.854 bits at slow (typ 3.870, fast 3.874)
      - every corner
      - model
-     - CI b406b09
-   * - logic_bench
-     - 0 failed checks
-     - 0 of 46
-     - no corners
-     - logic around the model, Icarus
-     - CI b406b09
-   * - logic_reset
-     - 0 unknown outputs
+     - CI 49a3e5e
+   * - trim_step_tap1, _tap8, _tap15 (project)
+     - 1.3 to 1.7 mV
+     - 1.35 to 1.70 mV; tap 1 at fast 1.23 mV
+     - every corner
+     - transistors, extracted slice, threshold by bisection
+     - CI 49a3e5e, tap 1 missed (pending)
+   * - model_trim_step (project)
+     - at least 1.3 mV
+     - 1.477 mV
+     - slow
+     - model bench
+     - CI 49a3e5e
+   * - model_offset_code16 (project)
+     - at most 1 step
+     - 0.583 steps at typ (slow 0.496, fast 0.558)
+     - every corner
+     - model bench
+     - CI 49a3e5e
+   * - chain_decisions (project)
      - 0
-     - no corners
-     - logic, Icarus
-     - CI b406b09
-   * - flow_violations
-     - 0
-     - 0 (router, KLayout DRC, antennas)
-     - slow and fast Liberty
-     - routed logic
-     - CI b406b09
-   * - flow_setup
-     - at least 0 ns
-     - 0.031 ns (slow)
-     - slow and fast Liberty, 5% derate
-     - routed logic
-     - CI b406b09
-   * - flow_hold
-     - at least 0 ns
-     - 0.113 ns (fast)
-     - slow and fast Liberty, 5% derate
-     - routed logic
-     - CI b406b09
+     - 0 at typ, slow and fast
+     - all
+     - transistors, extracted slice
+     - CI 49a3e5e
+   * - capture_margin (project)
+     - at least 100 ps
+     - 134.5 ps (typ 350.6, fast 380.6)
+     - slow
+     - transistors, extracted slice
+     - CI 49a3e5e
    * - slice_threshold
      - within 18.75 mV
      - -0.997 mV worst
-     - every corner
-     - extracted slice alone
-     - CI b406b09
+     - typ, slow, fast
+     - transistors, extracted slice
+     - CI 49a3e5e
    * - slice DRC and LVS
      - zero errors, match
-     - zero, match; 289 fF of wiring
+     - zero, match
      - 
      - drawn slice
-     - CI b406b09
-   * - ramp_mismatch (project)
-     - at most 1 LSB
-     - 0.530 and 0.081 LSB (two draws)
-     - typ
-     - transistors with mismatch, extracted slice
-     - CI b406b09
-   * - trim_step_tap1, _tap8, _tap15 (project)
-     - 1.3 to 1.7 mV
-     - 1.415 to 1.566 mV
-     - every corner
-     - schematic leaf cells
-     - CI b406b09
-   * - model_trim_step (project)
-     - at least 1.3 mV
-     - 1.414 mV (1.414 to 1.566 over the 15 taps)
-     - slow
-     - model bench, extracted slice
-     - CI b406b09
-   * - chain_decisions (project)
-     - 0
-     - 0
-     - every corner
-     - extracted slice
-     - CI b406b09
-   * - capture_margin (project)
-     - at least 100 ps
-     - 135 ps
-     - slow
-     - extracted slice
-     - CI b406b09
+     - CI 49a3e5e
 
-threshold_agreement compares the transistors' search, which ngspice runs without noise, with the logic's search on the model with its noise off. With the model's noise estimate on (1.02 mV rms at fast), its calibration ends one code away from the transistors' at three comparators and the figure is 1.996 mV, which the model run prints beside the judged one. Most of what remains is the trim step: the model takes it from the preamplifier's DC balance (1.41 to 1.57 mV), while the transistors' threshold moves by 1.58 to 2.64 mV from code 16 to 15 over the taps and corners. That larger step is above the trim DAC's budget of 1.3 to 1.7 mV and stands in ``signoff/pending`` as trim_step_threshold.
+threshold_agreement compares the transistors' search, which ngspice runs without noise, with the logic's search on the model with its noise off. The model now takes each tap's trim step from the clocked slice's threshold at codes 16 and 15, with the DC balance giving only the shape of the 32 levels, which removed most of the 1.15 mV that the previous design left at fast.
 
 Offsets before and after trim
 -----------------------------
 
-The selfcal bench calibrates one extracted slice at tap 8 with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), CI run of b406b09. Before trim the threshold lies -26.87 to +17.60 mV from the tap (standard deviation 9.88 mV); after trim it lies -1.52 to +3.01 mV, and the worst draw ends one code from the end of the trim range. The search leaves the threshold up to one step above the tap, so the residual is mostly positive.
+The selfcal bench calibrates one extracted slice with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), taking taps 8, 15 and 1 in turn (CI run of 49a3e5e). Before trim the threshold lies -13.1 to +16.1 mV from the tap (standard deviation 7.09 mV, 4.59 of each draw's own steps); after trim it lies within 2.16 mV of the tap, and every draw ends at least 5 codes from an end of the trim range. At typ and at fast with 1.08 V and 125 C (``make coverage``, see the README) the spread is 10.7 and 10.2 mV, and one of the 30 draws at the latter crossing ended at an end code.
+
+The threshold step from code 16 to 15 at taps 1, 8 and 15 (trimstep bench, bisection on the clocked slice) is 1.35 to 1.70 mV over the corners, except 1.23 mV at tap 1 at fast. The replica pair of the gm-tracking trim unit is 64/0.52 um, so its own offset moves the step of a die by about 2.6%.
 
 .. image:: offsets_slow.png
 
-The trim step from code 16 to 15 at each tap and corner, from the model bench's DC balance of the preamplifier with its trim DAC:
-
-.. image:: trim_step.png
+The picture above is from the CI run of b406b09 (the previous design, tap 8 only) and was not redrawn.
 
 Linearity and spectrum (model)
 ------------------------------
@@ -340,7 +316,7 @@ At slow the model agrees with the transistors within 0.03 bits. At typ it reads 
 Area
 ----
 
-The slice is drawn: 26.0 x 82.4 um, 2151 um^2 by the drawn cell's extent as signoff reads it, with 289 fF of extracted wiring, DRC clean and LVS matched (``signoff/humtri_slice.toml``). The rest of the macro is not drawn, so its area is an estimate. Fifteen slices side by side take 390 x 82.4 um, about 0.032 mm^2, and the ladder, bias and clock tree are taken at about a third of that again, which gives about 0.045 mm^2 for the analog core, against the 0.05 mm^2 planned. The calibration logic, placed and routed by the flow, holds 22466 um^2 of standard cells at 64% utilisation in a 230 x 230 um block (0.053 mm^2), so the macro with its logic is about 0.1 mm^2.
+The slice is drawn: 26.0 x 83.9 um, 2190 um^2 by the drawn cell's extent as signoff reads it, with 298 fF of extracted wiring, DRC clean and LVS matched (``signoff/humtri_slice.toml``). The rest of the macro is not drawn, so its area is an estimate. Fifteen slices side by side take 390 x 82.4 um, about 0.032 mm^2, and the ladder, bias and clock tree are taken at about a third of that again, which gives about 0.045 mm^2 for the analog core, against the 0.05 mm^2 planned. The calibration logic, placed and routed by the flow, holds 22466 um^2 of standard cells at 64% utilisation in a 230 x 230 um block (0.053 mm^2), so the macro with its logic is about 0.1 mm^2.
 
 .. image:: slice_layout.png
 
@@ -348,7 +324,7 @@ Estimates and what was not run
 ------------------------------
 
 - Noise. ngspice devices are silent in transient, so no transistor figure carries noise. The model's decision noise is the front end's integrated output noise from .noise (15 slices on their 50 ohm input, TL1 tracking) referred to the input by the DC gain, 0.55 mV rms at slow and 0.75 mV at typ. It leaves out TL1's and the latches' own noise and the sampling.
-- The model's offset spread is a DC estimate that reads low (7.75 mV at slow against 9.88 mV from the selfcal bench's transient draws), so its untrimmed DNL reads low too.
+- The model's offset spread is a DC estimate that reads low (3.78 mV at slow against 7.09 mV from the selfcal bench's transient draws, CI run of 49a3e5e), so its untrimmed DNL reads low too.
 - The model's front-end bandwidth is small-signal (AC from the 50 ohm source to the preamplifier outputs), and its decision delay is a fit of two overdrives. The model has no slewing, so a full-scale tone near Nyquist is compressed less than on the transistors.
 - Undrawn blocks. The ladder, bias, clock tree, buffers and clkout's buffer are schematics with estimated wiring capacitance; only the slice is drawn and extracted. The macro's area is an estimate.
 - Power is the transistor figure at typ over the convert bench's ramp; the logic's power is not included.
