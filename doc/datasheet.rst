@@ -106,7 +106,7 @@ In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 
 Results
 -------
 
-The specification's rows and the project's own, from the fresh-clone CI run of commit 49a3e5e (2026-12-25), as far as that run had reached when this page was written (the convert_mismatch rows, the logic and flow rows and the planted faults of the macro's configuration were still running; the README gives their outcome). The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
+The specification's rows and the project's own, from the fresh-clone CI run of commit 49a3e5e (2026-12-25), as far as that run had reached when this page was written (the planted faults of the macro's configuration were still running). The logic and flow rows of that run were met (0 failed checks, 0 unknown outputs, 0 violations, setup slack 0.031 ns at slow, hold slack 0.113 ns at fast), ramp_mismatch read 0.119 and 0.123 LSB, and cal_fault_mismatch was missed in one draw of two (slice 3 at code 0), which stands in ``signoff/pending``. The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
 
 .. list-table::
    :header-rows: 1

@@ -39,7 +39,7 @@ Every figure below comes from the run of `.ci/run` on a fresh clone with an empt
 | ramp_mismatch (project) | at most 1 LSB | 0.119 LSB (draw 1), 0.123 LSB (draw 2) | typ | extracted slice | met |
 | cal_fault_mismatch (project) | 0 | 1 in draw 1 (slice 3 at code 0), 0 in draw 2 | typ | extracted slice | missed (pending) |
 
-The rows logic_bench, logic_reset and the flow rows, and the three planted faults of `signoff/humtri.toml`, were still running when these figures were read; the closing paragraph of this section gives their outcome and the run's CPU minutes where the run ended in time. In `signoff sim` of commit b23d1d3 on 2026-12-25, with the 0.16 um loads that were later undone, both convert_mismatch draws ended with cal_fault = 0, where the previous design raised cal_fault in both. The signed-off design raises it in one draw of two.
+The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. The three planted faults of `signoff/humtri.toml` were still running when this page was written; the run's verdict and CPU minutes are not recorded here for that reason (see `signoff/pending`, ci_time).
 
 The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, against 9.88 mV at tap 8 alone before this work, and every draw ends at least 5 codes from an end of its range (1 code before). The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair"). The threshold step at tap 1 reads 1.23 mV at fast and 1.70 mV at typ, and stands in `signoff/pending`.
 
