@@ -39,7 +39,7 @@ Every figure below comes from the run of `.ci/run` on a fresh clone with an empt
 | ramp_mismatch (project) | at most 1 LSB | 0.119 LSB (draw 1), 0.123 LSB (draw 2) | typ | extracted slice | met |
 | cal_fault_mismatch (project) | 0 | 1 in draw 1 (slice 3 at code 0), 0 in draw 2 | typ | extracted slice | missed (pending) |
 
-The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. The three planted faults of `signoff/humtri.toml` were still running when this page was written; the run's verdict and CPU minutes are not recorded here for that reason (see `signoff/pending`, ci_time).
+The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. All three planted faults of `signoff/humtri.toml` were caught (868 s), and both of `signoff/humtri_slice.toml`. The run took 3118 s on 8 cores and printed 247.0 CPU minutes (244.1 for `signoff/humtri.toml`), against the budget of 150. It ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro, whose only failure outside `signoff/pending` was cal_fault_mismatch; that row was added to `signoff/pending` after the run, with its attempts, so the macro's configuration now ends SIGNOFF OPEN on those rows. That last change was not run through .ci/run again.
 
 The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, against 9.88 mV at tap 8 alone before this work, and every draw ends at least 5 codes from an end of its range (1 code before). The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair"). The threshold step at tap 1 reads 1.23 mV at fast and 1.70 mV at typ, and stands in `signoff/pending`.
 
@@ -57,7 +57,7 @@ The CPU budget for the whole of .ci/run is 150 CPU minutes. .ci/run prints its o
 | logic | under 1 |
 | slice configuration (DRC, LVS, PEX, slice bench, two LVS faults) | about 2 |
 | faults of humtri.toml (trim step at three corners, model at slow, logic) | about 16 |
-| sum, with the build and tests | about 250 |
+| sum, with the build and tests | about 250; the CI run of 49a3e5e printed 247.0 |
 
 This is over the budget; it stands in `signoff/pending` as ci_time with the attempts made.
 
