@@ -18,13 +18,13 @@ T {15 tail units of 10 uA} 90 205 0 0 0.2 0.2 {}
 T {gate filter, an always-on NMOS into
 0.2 pF: TL1 and TL2 kick vbn by 20 mV at
 each clock edge, which moved this tail's
-current and the sampled gain by 20%} -470 330 0 0 0.2 0.2 {}
+current and the sampled gain by 20%} -100 320 0 0 0.2 0.2 {}
 N -480 -220 -100 -220 {}
 N -100 -220 100 -220 {}
 N -480 300 -300 300 {}
 N -300 300 -180 300 {}
 N -300 220 -300 300 {}
-N -300 160 -300 180 {}
+N -300 120 -300 180 {}
 N -180 300 0 300 {}
 N -100 -220 -100 -140 {}
 N -100 -110 -90 -110 {}
@@ -71,7 +71,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} -120 -110 0 0 {name=M3 l=0.13u w=1.8u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -110 0 1 {name=M4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -20 220 0 0 {name=M5 l=0.5u w=2u ng=1 m=15 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 200 1 0 {name=M7 l=2u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -300 160 3 0 {name=l11 lab=vdd}
+C {lab_pin.sym} -300 120 3 0 {name=l11 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 270 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_wire.sym} -130 220 0 1 {name=l10 lab=vbf}
 C {ipin.sym} -480 60 0 0 {name=p1 lab=inp}

@@ -91,7 +91,7 @@ In the first clock tree clkb reached a slice 8 to 20 ps after clk had fallen, so
 Trim range lost to the replica's own offset
 -------------------------------------------
 
-The first gm-tracking unit drove its replica pair from taps 7 and 8, one LSB apart. Its nominal step was 1.40 to 1.56 mV, but the replica's own offset (about 3.8 mV against 18.75 mV) spread I_u by 18% from draw to draw. In selfcal at slow the step ran from 0.83 to 1.96 mV, and one of 30 draws, with 17.9 mV of offset, ended at code 0, so trim_in_range was missed. The lower preamplifier gain had also widened the offset before trim to 17.9 to 19.7 mV, from 12.2 mV in the first cut. The replica now sees taps 7 and 9, so its offset counts half as much, and the vbt diode has 35 units instead of 18. The same 30 draws give steps of 1.13 to 1.73 mV, 3 codes of margin at worst and 1.67 mV of residual offset.
+The first gm-tracking unit drove its replica pair from taps 7 and 8, one LSB apart. Its nominal step was 1.40 to 1.56 mV, but the replica's own offset (about 3.8 mV against 18.75 mV) spread I_u by 18% from draw to draw. In selfcal at slow the step ran from 0.83 to 1.96 mV, and one of 30 draws, with 17.9 mV of offset, ended at code 0, so trim_in_range was missed. The lower preamplifier gain had also widened the offset before trim to 17.9 to 19.7 mV, from 12.2 mV in the first cut. The replica now sees taps 7 and 9, so its offset counts half as much, and the vbt diode has 35 units instead of 18 (45 since the replica was scaled, see "Preamplifier gain moved by the clocked tails" and the design review's N2). The same 30 draws give steps of 1.13 to 1.73 mV, 3 codes of margin at worst and 1.67 mV of residual offset.
 
 Extracted slice late at slow
 ----------------------------
