@@ -7,6 +7,11 @@ humtri convert bench: calibrate, then a ramp at 1 GS/s
 .include benches/convert_stimulus.inc
 .include benches/common/macro_harness.inc
 
+* INPUT
+* The levels follow the simulated ladder ends, so each overdrive sits on the tap of this corner.
+bstim stim 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(vfrac) + v(vdelta)
+rvin stim vin 50
+
 .save v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done) v(cal_fault) i(vsup) v(vdd)
 + v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8)
 + v(xadc.tap9) v(xadc.tap10) v(xadc.tap11) v(xadc.tap12) v(xadc.tap13) v(xadc.tap14) v(xadc.tap15)

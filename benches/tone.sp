@@ -6,6 +6,11 @@ humtri tone bench: calibrate, then 64 coherent samples of a near-Nyquist tone at
 .include benches/common/humtri_cal_cosim.inc
 .include benches/common/macro_harness.inc
 
+* INPUT
+* The levels follow the simulated ladder ends, so each overdrive sits on the tap of this corner.
+bstim stim 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(vfrac) + v(vdelta)
+rvin stim vin 50
+
 * TONE
 * 31 cycles in 64 samples (484.375 MHz), 0.49 of the ladder span peak, so just inside full scale. It
 * starts once the calibration is over, which the convert bench shows by 150 ns; before that the input

@@ -131,10 +131,16 @@ The specification's rows and the project's own, from the fresh-clone CI run of c
      - CI 49a3e5e
    * - recovery
      - 0 wrong of 60
-     - 0
+     - 30 wrong, each level half a period before its sample (missed)
      - slow
      - transistors, extracted slice
-     - CI 49a3e5e
+     - signoff sim, 2026-12-26
+   * - recovery_lead (project)
+     - at most 500 ps
+     - 478.9 ps
+     - slow
+     - transistors, extracted slice
+     - signoff sim, 2026-12-26
    * - power
      - at most 14 mW
      - 13.50 mW (slow 10.48, fast 16.94, not judged)

@@ -54,8 +54,10 @@ write_ramp convert_mismatch_stimulus.inc 40
 
 # STEPS
 # Each tap is reached from both ends of the range, once above and once below it, with one level a
-# cycle, at the ramp's phase.
-set time $ramp_from
+# cycle. The levels change at n + 0.6 ns, inside the low phase of the slices' clock at every corner,
+# and the recovery deck passes each on at the slices' next rising edge, half a period before the
+# sample.
+set time [expr {$start + 0.6}]
 set previous $wait
 set previous_delta 0
 set frac [list 0 $wait]
@@ -74,6 +76,6 @@ for {set k 1} {$k <= 15} {incr k} {
 lappend frac $time $previous [expr {$time + $edge}] $low
 lappend delta $time $previous_delta [expr {$time + $edge}] 0
 set stop [expr {$time + 5.0}]
-write_stimulus recovery_stimulus.inc "steps from $ramp_from ns, levels end at [format %.1f $time] ns" \
-    "stimulus_stop=[format %.1fn $stop] steps_from=[format %.1fn $ramp_from] rest_from=[format %.1fn [expr {$ramp_from - 4.0}]] rest_to=[format %.1fn [expr {$ramp_from - 0.2}]]" \
+write_stimulus recovery_stimulus.inc "steps from [format %.1f [expr {$start + 0.6}]] ns, levels end at [format %.1f $time] ns" \
+    "stimulus_stop=[format %.1fn $stop] steps_from=[format %.1fn [expr {$start + 0.6}]] rest_from=[format %.1fn [expr {$start - 3.4}]] rest_to=[format %.1fn [expr {$start + 0.4}]]" \
     $frac $delta

@@ -26,16 +26,25 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * INPUT
-* Levels change 0.4 ns after the pin's rising edge, as in the macro decks, on the simulated tap 8.
+* Each level is taken on the rising edge of slice 8's clock, half a period before the slices' sampling
+* edge, and reaches the 50 ohm source with 100 ps edges (10 to 90%). The level table changes 0.1 ns
+* after the pin's rising edge, inside the low phase of the slices' clock at every corner.
 * Sequence: 0.742 quiet, 0.74, tap8+od, 1.06, tap8-od, 0.74, tap8-od, 1.06, tap8+od, 0.74
 .param od=9.4m
-bstim stim 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(frac) + v(delta)
+.model level_hold sw vt={vdd/2} vh=0.1 ron=1 roff=1e9
+blevel level 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(frac) + v(delta)
+shold level held xadc.clk8 0 level_hold
+chold held 0 1p
+bedge edge_in 0 v = v(held)
+redge edge_in edge 45.5
+cedge edge 0 1p
+bstim stim 0 v = v(edge)
 rvin stim vin 50
-vfrac frac 0 pwl(0 -0.026667 4.4n -0.026667 4.43n -0.033333 5.4n -0.033333 5.43n 0.5 6.4n 0.5 6.43n 1.033333
-+ 7.4n 1.033333 7.43n 0.5 8.4n 0.5 8.43n -0.033333 9.4n -0.033333 9.43n 0.5 10.4n 0.5 10.43n 1.033333
-+ 11.4n 1.033333 11.43n 0.5 12.4n 0.5 12.43n -0.033333)
-vdelta delta 0 pwl(0 0 5.4n 0 5.43n {od} 6.4n {od} 6.43n 0 7.4n 0 7.43n {-od} 8.4n {-od} 8.43n 0
-+ 9.4n 0 9.43n {-od} 10.4n {-od} 10.43n 0 11.4n 0 11.43n {od} 12.4n {od} 12.43n 0)
+vfrac frac 0 pwl(0 -0.026667 4.1n -0.026667 4.13n -0.033333 5.1n -0.033333 5.13n 0.5 6.1n 0.5 6.13n 1.033333
++ 7.1n 1.033333 7.13n 0.5 8.1n 0.5 8.13n -0.033333 9.1n -0.033333 9.13n 0.5 10.1n 0.5 10.13n 1.033333
++ 11.1n 1.033333 11.13n 0.5 12.1n 0.5 12.13n -0.033333)
+vdelta delta 0 pwl(0 0 5.1n 0 5.13n {od} 6.1n {od} 6.13n 0 7.1n 0 7.13n {-od} 8.1n {-od} 8.13n 0
++ 9.1n 0 9.13n {-od} 10.1n {-od} 10.13n 0 11.1n 0 11.13n {od} 12.1n {od} 12.13n 0)
 
 xadc vin vrefp vrefn ibias clk cal
 + lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi lo lo lo lo hi
@@ -46,11 +55,11 @@ cld7 d7 0 10f
 
 .control
 set num_threads=1
-save v(vdd) v(vin) v(xadc.clk8) v(d7) v(xadc.tap1) v(xadc.tap8) v(xadc.tap15) v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
+save v(vdd) v(vin) v(stim) v(xadc.clk8) v(xadc.xs8.xpa_tail) v(xadc.xs8.xpa_vbf) v(xadc.xs8.inn) v(xadc.xs8.inp) v(xadc.tap7) v(xadc.tap9) v(xadc.xs1.xpa_tail) v(xadc.xs15.xpa_tail) v(d7) v(xadc.tap1) v(xadc.tap8) v(xadc.tap15) v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
 tran 5p 14.5n
-meas tran rest8 avg v(xadc.tap8) from=3n to=4.3n
-meas tran rest1 avg v(xadc.tap1) from=3n to=4.3n
-meas tran rest15 avg v(xadc.tap15) from=3n to=4.3n
+meas tran rest8 avg v(xadc.tap8) from=3n to=4.1n
+meas tran rest1 avg v(xadc.tap1) from=3n to=4.1n
+meas tran rest15 avg v(xadc.tap15) from=3n to=4.1n
 let dev8 = (v(xadc.tap8) - rest8) * 1000
 let dev1 = (v(xadc.tap1) - rest1) * 1000
 let dev15 = (v(xadc.tap15) - rest15) * 1000
@@ -59,7 +68,9 @@ meas tran s1 when v(xadc.clk8)=0.6 fall=1 td=5.45n
 meas tran s2 when v(xadc.clk8)=0.6 fall=1 td=7.45n
 meas tran s3 when v(xadc.clk8)=0.6 fall=1 td=9.45n
 meas tran s4 when v(xadc.clk8)=0.6 fall=1 td=11.45n
-let lead_ps = (s1 - 5.415n) * 1e12
+* the first overdrive level's edge from 0.74 V crosses 0.8 V
+meas tran e1 when v(stim)=0.8 rise=1 td=5n
+let lead_ps = (s1 - e1) * 1e12
 print lead_ps
 meas tran dev8_s1 find dev8 at=s1
 meas tran dev8_s2 find dev8 at=s2
@@ -78,7 +89,7 @@ meas tran supply find v(vdd) at=3n
 let half = supply / 2
 let kick_wrong = abs((dout_s1 gt half) - 1) + abs((dout_s2 gt half) - 0) + abs((dout_s3 gt half) - 0) + abs((dout_s4 gt half) - 1)
 print kick_wrong
-wrdata kick.dat v(vin) v(xadc.clk8) v(d7) dev8 v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n)
+wrdata kick.dat v(vin) v(xadc.clk8) v(d7) dev8 v(xadc.xs8.pa_p) v(xadc.xs8.pa_n) v(xadc.xs8.l1_p) v(xadc.xs8.l1_n) v(stim) v(xadc.xs8.xpa_tail) v(xadc.xs8.inn) v(xadc.xs8.xpa_vbf) dev1 dev15
 quit
 .endc
 .end

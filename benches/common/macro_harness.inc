@@ -18,11 +18,6 @@ rclk clksrc clk 50
 vcal clk_cal 0 pulse(0 {vdd} 0.37n 40p 40p {cal_period/2 - 40p} {cal_period})
 vrst rst_n 0 pwl(0 0 5n 0 5.04n {vdd})
 
-* INPUT
-* The levels follow the simulated ladder ends, so each overdrive sits on the tap of this corner.
-bstim stim 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(vfrac) + v(vdelta)
-rvin stim vin 50
-
 * MACRO AND LOGIC
 xadc vin vrefp vrefn ibias clk cal
 + trim0 trim1 trim2 trim3 trim4 trim5 trim6 trim7 trim8 trim9 trim10 trim11 trim12 trim13 trim14

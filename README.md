@@ -19,7 +19,8 @@ Every figure below comes from the run of `.ci/run` on a fresh clone with an empt
 | --- | --- | --- | --- | --- | --- |
 | ramp_typ | at most 1 LSB | 0.090 LSB | typ | extracted slice | met |
 | ramp | at most 1 LSB | 0.163 LSB at slow (typ 0.090, fast 0.081) | every corner | extracted slice | met |
-| recovery | 0 wrong of 60 | 0 | slow | extracted slice | met |
+| recovery | 0 wrong of 60 | 30 wrong, with each level half a period before its sample (`signoff sim` of the recovery bench, 2026-12-26) | slow | extracted slice | missed (pending) |
+| recovery_lead (project) | at most 500 ps | 478.9 ps (same run) | slow | extracted slice | met |
 | power | at most 14 mW | 13.50 mW (slow 10.48, fast 16.94, not judged) | typ | extracted slice | met, 0.06 mW above the 13.44 mW held before |
 | residual_offset, 30 draws | at most 4.7 mV | 2.16 mV | slow | extracted slice | met |
 | trim_in_range, 30 draws | at least 1 code | 5 codes | slow | extracted slice | met |
@@ -113,12 +114,12 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | --- | --- | --- |
 | convert | the macro with the logic in d_cosim: calibration with clk_cal at 495 MHz, a ramp from 0.742 to 1.058 V over 71 ns (4.3 samples a code), supply current over the ramp, the fifteen trim codes; 231.9 ns simulated, scored from 5 ns after cal_done, each code read 4.5 ns after its sampling edge | 19 to 21 min a corner (CI run of b406b09, extracted slice) |
 | convert_mismatch | its own deck on the convert harness, with the kit's mismatch, two fixed seeds at typ: the same calibration, then a ramp from 0.742 to 1.058 V over 40 ns (2.4 samples a code, at least 2 required), the fifteen trim codes and cal_fault; 200.9 ns simulated | about 0.87 of convert's (45 CPU min for both samples in `signoff sim` on a shared machine, where convert took 31) |
-| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples); 280.9 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of b406b09, extracted slice) |
+| recovery | the same macro and logic: calibration, then full-scale steps to every tap +-9.4 mV from both ends (60 overdrive samples), each level passed on at the slices' rising edge; 280.6 ns simulated; the lead is timed on the source before its 50 ohm | 23 min at slow (CI run of b406b09, extracted slice) |
 | selfcal | one slice with the logic, one mismatch draw a run, at taps 8, 15 and 1 in turn by seed: threshold at code 16 by bisection over +-45 mV to 0.044 mV, at codes 12 and 20 over +-5 mV around four steps from it, calibration by the logic, threshold after trim over +-8 mV; the offset before trim also in the draw's own mean step | about 2 CPU min a run at slow |
 | chain | slices at taps 1, 8 and 15 on one ladder: their thresholds by bisection of held inputs, then 15 samples of 1, 30 and 50 mV from those thresholds with the sign changing every cycle, including 1 mV after 30 mV of the other sign: late or wrong decisions, dout valid, capture margin to clkout, each also by tap | about 1 min |
 | trimstep | slices at taps 1, 8 and 15 on one ladder: the threshold at trim codes 16 and 15, each by bisection of a held input over +-30 mV to 0.059 mV | about 1 min |
 | step | slices at taps 1, 8 and 15 on one ladder, steps from both ends of the range to their tap +-9.4 mV with leads of 0.35 to 0.9 ns | under 1 min |
-| kick | the macro at trim code 16 without the logic, steps to tap 8: tap 8's deviation at each sampling instant | 1.5 min |
+| kick | the macro at trim code 16 without the logic, steps to tap 8 timed as in the recovery bench: tap 8's deviation at each sampling instant | 1.5 min |
 | model | command: one slice at each of the 15 taps (the preamplifier's balance at all 32 codes, the thresholds at codes 16 and 15 by bisection, the decision delay at 30 mV and 1 mV, the logic's search on the transistors, the threshold after trim), the 15 slices' front end (AC and .noise from the 50 ohm input), the clock tree's delays, the offset spread of 30 mismatch chains at DC; then the model with the logic in Icarus (scripts/model_run.tcl). The model's code-by-code shift is the DC balance scaled to the threshold's step at each tap | about 12 min a corner |
 | logic | command, no corners: the self-checking bench of humtri_cal around the model (46 checks) and the reset test in Icarus | under 30 s |
 | flow | command, no corners: humtri_cal through the kit's stock OpenROAD flow (flow/run_flow.tcl), then OpenSTA at slow and at fast alone with a 5% derate, router and KLayout DRC counts | 4 to 6 min on 2 cores |
@@ -126,7 +127,7 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 | offsets | command, outside CI (`make offset-shares`, slow only): each device group's share of the offset spread before trim, with the kit's mismatch on one group at a time (`mm_ok=0` on the rest), 15 slices a deck at taps 1, 8 and 15, each slice's threshold by a bisection inside one clocked transient; writes [doc/offset_shares.rst](doc/offset_shares.rst) | 51 CPU min at slow (19 min on 3 cores, run of d1103f1) |
 | ladder, dbuf, inmux, preamp, trimdac, bias, frontend, tl1, tl2, regen, clktree, slice | block benches, outside CI | seconds each |
 
-The recovery bench calibrates the macro and then steps to every tap +-9.4 mV from both ends of the range. It prints the wrong decisions, the step's lead before the slices' sampling edge and the worst deviation of any tap from its rest value at a sampling instant, with the rest values taken while the input waits before the steps. The pin's clock rises at n + 0.5 ns and falls at n + 1 ns, and each level changes at n + 0.9 ns, so a level leads its sample by 0.1 ns plus the clock tree's delay.
+The recovery bench calibrates the macro and then steps to every tap +-9.4 mV from both ends of the range. It prints the wrong decisions, the step's lead before the slices' sampling edge and the worst deviation of any tap from its rest value at a sampling instant, with the rest values taken while the input waits before the steps. Each level is taken from the stimulus table on the rising edge of slice 8's clock and reaches the 50 ohm source with 100 ps edges (10 to 90%), so it leads the slices' sampling edge by half a period less the 30 ps to its edge's middle, at every corner. The input of an ADC is not synchronous to its clock, so this is ordinary use, and the project row recovery_lead holds the printed lead to at most 500 ps. The convert benches still step their ramps at n + 0.9 ns of the pin's clock (the pin rises at n + 0.5 ns), 0.1 ns plus the clock tree's delay before the sample, which matters little for a ramp of less than a code a sample.
 
 The selfcal bench runs two decks with one netlist and one seed. The logic sits in the first, because a d_cosim instance runs one transient only, and the bisections in the second. The preamplifier's output offset at the first point of each deck must agree within 20 uV, which shows that both decks saw the same draw.
 
