@@ -74,11 +74,11 @@ clean:
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of the specification's ranges, and the recovery bench
-# at typ and fast, outside CI. Results go to build/crossings/results.txt, one line a run. Each run has
-# its own folder under build/crossings, so runs can go side by side with each other and with other
-# benches. CROSSING_FLAGS=--schematic runs them on the schematic slice.
+# at typ, fast and ss_hot (ss, 1.08 V, 125 C), outside CI. Results go to build/crossings/results.txt,
+# one line a run. Each run has its own folder under build/crossings, so runs can go side by side with
+# each other and with other benches. CROSSING_FLAGS=--schematic runs them on the schematic slice.
 CROSSING_BENCHES := ladder inmux preamp trimdac trimstep bias frontend tl1 tl2 regen chain step kick clktree slice
-CROSSING_CORNERS := slow ff_low ss_bcs ff_wcs
+CROSSING_CORNERS := slow ff_low ss_bcs ff_wcs ss_hot
 CROSSINGS := benches/crossings/crossings.toml
 
 crossings: netlists cosim extracted
@@ -90,8 +90,8 @@ crossings: netlists cosim extracted
 
 crossings-recovery: netlists cosim extracted
 	@mkdir -p build/crossings
-	@for corner in typ fast; do echo $$corner; done | \
-	  xargs -P 2 -n 1 sh -c 'signoff sim $(SIGNOFF_CONFIG) recovery --corner $$0 -j 1 $(CROSSING_FLAGS) --out build/crossings/recovery.$$0 \
+	@for corner in typ fast ss_hot; do echo $$corner; done | \
+	  xargs -P 3 -n 1 sh -c 'signoff sim $(CROSSINGS) recovery --corner $$0 -j 1 $(CROSSING_FLAGS) --out build/crossings/recovery.$$0 \
 	    >build/crossings/recovery.$$0.log 2>&1; echo "exit $$?: $$(head -n 1 build/crossings/recovery.$$0.log)"'
 
 # MODEL BENCH

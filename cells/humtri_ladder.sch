@@ -11,11 +11,11 @@ holds the reference against the comparators'
 kickback} -700 80 0 0 0.2 0.2 {}
 T {Cw is a wire estimate, 25 um of Metal2
 to the slice plus its mux junctions} -700 170 0 0 0.2 0.2 {}
-T {rppd units 8 um wide, 8.75 ohm of heads plus 41 ohm
-of body give 50 ohm a unit: the mid-scale tap sees
-200 ohm, so a preamplifier kick settles before the next
-sample, and the width keeps the unit mismatch well
-under 0.1 LSB} 740 20 0 0 0.2 0.2 {}
+T {rppd units 16 um wide, 4.4 ohm of heads plus 20.5 ohm
+of body give 25 ohm a unit: the mid-scale tap sees
+100 ohm, so tap 8 is within 1.5 mV of rest half
+a period after a full-scale step at slow, where
+50 ohm units left 5.6 mV} 740 20 0 0 0.2 0.2 {}
 N 0 1500 0 1520 {}
 N 0 1580 0 1600 {}
 N 0 1400 0 1420 {}
@@ -116,22 +116,22 @@ N -240 1360 -240 1460 {}
 N -240 1460 -240 1560 {}
 N -240 1560 -240 1660 {}
 N -240 1660 -700 1660 {}
-C {sg13g2_pr/rppd.sym} 0 1550 0 0 {name=R1 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 1450 0 0 {name=R2 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 1350 0 0 {name=R3 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R4 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=R5 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=R6 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=R7 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R8 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R9 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 650 0 0 {name=R10 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R11 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R12 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R13 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R14 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R15 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R16 w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1550 0 0 {name=R1 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1450 0 0 {name=R2 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1350 0 0 {name=R3 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1250 0 0 {name=R4 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1150 0 0 {name=R5 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 1050 0 0 {name=R6 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 950 0 0 {name=R7 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=R8 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 750 0 0 {name=R9 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 650 0 0 {name=R10 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 550 0 0 {name=R11 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 450 0 0 {name=R12 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 350 0 0 {name=R13 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 250 0 0 {name=R14 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 150 0 0 {name=R15 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 50 0 0 {name=R16 w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {capa.sym} -120 1530 0 0 {name=Cw1 m=1 value=8f footprint=1206 device="wire estimate"}
 C {capa.sym} -120 1430 0 0 {name=Cw2 m=1 value=8f footprint=1206 device="wire estimate"}
 C {capa.sym} -120 1330 0 0 {name=Cw3 m=1 value=8f footprint=1206 device="wire estimate"}

@@ -43,7 +43,7 @@ Ports
      - 0.75 to 1.05 V, driven from 50 ohm in the benches
    * - vrefp, vrefn
      - in
-     - 1.05 V and 0.75 V, from 10 ohm in the benches
+     - 1.05 V and 0.75 V, from 10 ohm in the benches; the ladder between them is 16 rppd units of 25 ohm, so they carry about 0.7 mA
    * - ibias
      - in
      - 20 uA
@@ -106,7 +106,7 @@ In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 
 Results
 -------
 
-The specification's rows and the project's own, from the fresh-clone CI run of commit 49a3e5e (2026-12-25), as far as that run had reached when this page was written (the planted faults of the macro's configuration were still running). The logic and flow rows of that run were met (0 failed checks, 0 unknown outputs, 0 violations, setup slack 0.031 ns at slow, hold slack 0.113 ns at fast), ramp_mismatch read 0.119 and 0.123 LSB, and cal_fault_mismatch was missed in one draw of two (slice 3 at code 0), which stands in ``signoff/pending``. The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
+The specification's rows and the project's own, from the fresh-clone CI run of commit 49a3e5e (2026-12-25) on the 50 ohm ladder, except the rows whose run reads "signoff sim, 2026-12-26", which were run again one bench at a time on the 25 ohm ladder. The logic and flow rows of the CI run were met (0 failed checks, 0 unknown outputs, 0 violations, setup slack 0.031 ns at slow, hold slack 0.113 ns at fast). On the 25 ohm ladder ramp_mismatch reads 0.355 and 0.066 LSB, and cal_fault_mismatch is missed in one draw of two (slices 3 and 6 at code 0), which stands in ``signoff/pending``. The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -131,13 +131,13 @@ The specification's rows and the project's own, from the fresh-clone CI run of c
      - CI 49a3e5e
    * - recovery
      - 0 wrong of 60
-     - 30 wrong, each level half a period before its sample (missed)
+     - 0, each level half a period before its sample
      - slow
      - transistors, extracted slice
      - signoff sim, 2026-12-26
    * - recovery_lead (project)
      - at most 500 ps
-     - 478.9 ps
+     - 477.6 ps
      - slow
      - transistors, extracted slice
      - signoff sim, 2026-12-26
@@ -197,10 +197,10 @@ The specification's rows and the project's own, from the fresh-clone CI run of c
      - CI 49a3e5e
    * - trim_step_tap1, _tap8, _tap15 (project)
      - 1.3 to 1.7 mV
-     - 1.35 to 1.70 mV; tap 1 at fast 1.23 mV
+     - 1.46 mV (tap 1, fast) to 1.70 mV
      - every corner
      - transistors, extracted slice, threshold by bisection
-     - CI 49a3e5e, tap 1 missed (pending)
+     - signoff sim, 2026-12-26
    * - model_trim_step (project)
      - at least 1.3 mV
      - 1.477 mV
@@ -218,13 +218,13 @@ The specification's rows and the project's own, from the fresh-clone CI run of c
      - 0 at typ, slow and fast
      - all
      - transistors, extracted slice
-     - CI 49a3e5e
+     - signoff sim, 2026-12-26
    * - capture_margin (project)
      - at least 100 ps
-     - 134.5 ps (typ 350.6, fast 380.6)
+     - 144.3 ps
      - slow
      - transistors, extracted slice
-     - CI 49a3e5e
+     - signoff sim, 2026-12-26
    * - slice_threshold
      - within 18.75 mV
      - -0.997 mV worst
@@ -245,7 +245,7 @@ Offsets before and after trim
 
 The selfcal bench calibrates one extracted slice with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), taking taps 8, 15 and 1 in turn (CI run of 49a3e5e). Before trim the threshold lies -13.1 to +16.1 mV from the tap (standard deviation 7.09 mV, 4.59 of each draw's own steps); after trim it lies within 2.16 mV of the tap, and every draw ends at least 5 codes from an end of the trim range. At typ and at fast with 1.08 V and 125 C (``make coverage``, see the README) the spread is 10.7 and 10.2 mV, and one of the 30 draws at the latter crossing ended at an end code.
 
-The threshold step from code 16 to 15 at taps 1, 8 and 15 (trimstep bench, bisection on the clocked slice) is 1.35 to 1.70 mV over the corners, except 1.23 mV at tap 1 at fast. The replica pair of the gm-tracking trim unit is 64/0.52 um, so its own offset moves the step of a die by about 2.6%.
+The threshold step from code 16 to 15 at taps 1, 8 and 15 (trimstep bench, bisection on the clocked slice, 25 ohm ladder units) is 1.46 to 1.70 mV over the corners. The replica pair of the gm-tracking trim unit is 64/0.52 um, so its own offset moves the step of a die by about 2.6%.
 
 .. image:: offsets_slow.png
 

@@ -227,3 +227,21 @@ Minor findings
 - The preamplifier bandwidth is budgeted at 2.5 GHz, which the recovery row binds. The preamplifier bench prints it.
 - At the slow corner the mux NMOS is off over the input span, so the PMOS carries it with W/L of at least 30. The mux bench prints the on resistance at both ends of the span.
 - The preamplifier tail has little Vds at tap 1 at slow. The preamplifier bench prints it at 0.77 V.
+
+Review of the recovery row
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - Levels settling half a period before their sample failed recovery at slow (30 of 60), the taps still kicked.
+     - serious
+     - Ladder units of 25 ohm instead of 50.
+     - recovery and recovery_lead at slow, ``make bench-kick``.

@@ -191,8 +191,20 @@ Residual offset of 3 mV in a silent simulation
 
 The selfcal bench's worst residual was 3.01 mV at slow, 1.6 of the 1.87 mV threshold steps of that design, although ngspice devices make no noise in transient. Three parts added up. The threshold step was 1.84 to 1.91 mV, larger than the DC step, because of the vbn kick above. The search's last bit leaves up to one step on one side. The MSB's carry is the largest step error of the DAC, since code 16 against code 15 weighs 16 units against 15 others and the 0.5/8 um units differ by about 5% each, which makes that one step about 27% uncertain; the worst draws had their final code next to 15 or 16. The majority plays no part without noise, and the replica's offset only scales every step of the die alike. With the sampled gain restored and the smaller step, the worst residual of the 30 draws was 1.9 mV at slow on the drawn slice with the longer loads; the README gives the CI run's figure for the signed-off design.
 
-Trim step at tap 1 (open)
--------------------------
+Trim step at tap 1
+------------------
 
-On the drawn slice with 0.16 um preamplifier loads the threshold step was 1.93 mV at tap 1 at typ, against 1.52 to 1.70 mV at taps 8 and 15 and 1.35 to 1.70 mV at slow and fast. With the loads back at 0.13 um, tap 1 reads 1.23 mV at fast and 1.70 mV at typ. The thresholds at codes 16 and 15 lie symmetric about the tap (-0.97 and +0.97 mV), so the trim current there moves the decision by more than its DC balance. The schematic slice gives 1.58 mV at the same point. The drawn wiring at tap 1, where the preamplifier's tail has least headroom at typ, is the first suspect. No scaling of the trim unit fits every corner and tap into 1.3 to 1.7 mV with it, so it stands in ``signoff/pending``.
+On the drawn slice with 0.16 um preamplifier loads the threshold step was 1.93 mV at tap 1 at typ, against 1.52 to 1.70 mV at taps 8 and 15 and 1.35 to 1.70 mV at slow and fast. With the loads back at 0.13 um, tap 1 reads 1.23 mV at fast and 1.70 mV at typ. The thresholds at codes 16 and 15 lie symmetric about the tap (-0.97 and +0.97 mV), so the trim current there moves the decision by more than its DC balance. The schematic slice gives 1.58 mV at the same point. The drawn wiring at tap 1, where the preamplifier's tail has least headroom at typ, is the first suspect. No scaling of the trim unit fitted every corner and tap into 1.3 to 1.7 mV. The tap's own impedance turned out to be the lever: with the 25 ohm ladder units below, tap 1 reads 1.70 mV at slow, 1.64 at typ and 1.46 at fast, and taps 8 and 15 1.52 to 1.70 mV (trimstep bench, extracted slice). 16.7 ohm units moved tap 15 at fast to 1.17 mV, so the step still depends on the ladder by more than its 2.4% share of the LSB.
+
+Taps kicked at half a period of lead
+------------------------------------
+
+The recovery bench changed each level 0.1 ns before the clock pin's falling edge, so at slow a level led its sample by about 0.59 ns. With each level passed on at the slices' rising edge instead, half a period before the sample, the recovery bench at slow gave 30 wrong decisions of 60, and a tap was 7.87 mV from rest at a sampling instant. The kick bench with the same timing (``make bench-kick CORNER=slow``) showed tap 8 5.6 mV above rest at the sampling instant after a step from 0.74 V, with 2 of its 4 decisions wrong. Its probes showed the kick of all fifteen preamplifiers peaking at 17 mV about 0.2 ns after the step and decaying with a time constant near 0.35 ns, while the preamplifiers' outputs were still moving. Two trials on a copy of the kick deck at slow:
+
+- Cross-coupled neutralising capacitors of 5 and 10 fF from each preamplifier output to the opposite input, on every slice, cut tap 8's deviation to 4.5 and 3.1 mV, because the gate-source charge of the tap-side device is left.
+- Ladder units of 25 ohm (16 um wide, 100 ohm at mid-scale) halve both the kick and its time constant. Tap 8 is 1.42 mV from rest at slow, 1.04 at typ and 0.90 at fast, and the recovery bench at slow gives 0 wrong decisions, with the worst tap 2.93 mV from rest (tap 9, after the step from 1.06 V to tap 1). Of that, about 0.7 mV is the clock edge's own kick, which every cycle has.
+
+The ladder now has 25 ohm units, so the references carry about 0.7 mA (0.3 V over 400 ohm and the bench's two 10 ohm sources). 16.7 ohm units took tap 8 to 0.79 mV, but left the threshold step at tap 15 at fast at 1.17 mV (see "Trim step at tap 1"), so they were not kept. The worst tap stays over the ladder's 2 mV budget and stands in ``signoff/pending`` as ladder_kick.
+
+At ss with 1.08 V and 125 C the recovery bench with the same ladder gives 51 wrong decisions of 60, with the taps within 2.78 mV of rest. Some codes are two away from ideal, and even full-scale levels after a step read one code off. There the front end itself does not recover within half a period. No row of the specification binds at that crossing.
 

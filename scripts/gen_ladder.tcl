@@ -13,7 +13,7 @@ proc wire {x1 y1 x2 y2} { return "N $x1 $y1 $x2 $y2 {}\n" }
 set text "T {written by scripts/gen_ladder.tcl,\nedit the script rather than this file} -700 -10 0 0 0.3 0.3 {}\n"
 append text "T {cap_cmim 20 x 20 um (about 0.6 pF) at each end\nholds the reference against the comparators'\nkickback} -700 80 0 0 0.2 0.2 {}\n"
 append text "T {Cw is a wire estimate, 25 um of Metal2\nto the slice plus its mux junctions} -700 170 0 0 0.2 0.2 {}\n"
-append text "T {rppd units 8 um wide, 8.75 ohm of heads plus 41 ohm\nof body give 50 ohm a unit: the mid-scale tap sees\n200 ohm, so a preamplifier kick settles before the next\nsample, and the width keeps the unit mismatch well\nunder 0.1 LSB} 740 20 0 0 0.2 0.2 {}\n"
+append text "T {rppd units 16 um wide, 4.4 ohm of heads plus 20.5 ohm\nof body give 25 ohm a unit: the mid-scale tap sees\n100 ohm, so tap 8 is within 1.5 mV of rest half\na period after a full-scale step at slow, where\n50 ohm units left 5.6 mV} 740 20 0 0 0.2 0.2 {}\n"
 set wires ""
 set devices ""
 set ports ""
@@ -22,7 +22,7 @@ set ports ""
 for {set k 1} {$k <= 16} {incr k} {
     set top [y $k]
     append wires [wire 0 $top 0 [expr {$top + 20}]] [wire 0 [expr {$top + 80}] 0 [expr {$top + 100}]]
-    append devices "C {sg13g2_pr/rppd.sym} 0 [expr {$top + 50}] 0 0 {name=R$k w=8e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}\n"
+    append devices "C {sg13g2_pr/rppd.sym} 0 [expr {$top + 50}] 0 0 {name=R$k w=16e-6 l=1.27e-6 model=rppd body=vss spiceprefix=X b=0 m=1}\n"
 }
 
 # taps out to the right, wire estimate to the left

@@ -13,14 +13,14 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit 49a3e5e), unless a row says otherwise. The slice configuration ended SIGNOFF PASS with both planted layout faults caught. The macro decks, the selfcal, trim step and chain benches and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics, so signoff marks such rows "met on the schematic". The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same figures with their sources.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit 49a3e5e), unless a row says otherwise. The ladder's units have since gone from 50 to 25 ohm, and the rows that say "signoff sim, 2026-12-26" were run again on the new ladder with `signoff sim`, one bench at one corner; the others are from that CI run on the 50 ohm ladder. The slice configuration ended SIGNOFF PASS with both planted layout faults caught. The macro decks, the selfcal, trim step and chain benches and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics, so signoff marks such rows "met on the schematic". The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same figures with their sources.
 
 | row | limit | figure | corner | source | status |
 | --- | --- | --- | --- | --- | --- |
 | ramp_typ | at most 1 LSB | 0.090 LSB | typ | extracted slice | met |
 | ramp | at most 1 LSB | 0.163 LSB at slow (typ 0.090, fast 0.081) | every corner | extracted slice | met |
-| recovery | 0 wrong of 60 | 30 wrong, with each level half a period before its sample (`signoff sim` of the recovery bench, 2026-12-26) | slow | extracted slice | missed (pending) |
-| recovery_lead (project) | at most 500 ps | 478.9 ps (same run) | slow | extracted slice | met |
+| recovery | 0 wrong of 60 | 0, with each level half a period before its sample (signoff sim, 2026-12-26) | slow | extracted slice | met |
+| recovery_lead (project) | at most 500 ps | 477.6 ps (same run) | slow | extracted slice | met |
 | power | at most 14 mW | 13.50 mW (slow 10.48, fast 16.94, not judged) | typ | extracted slice | met, 0.06 mW above the 13.44 mW held before |
 | residual_offset, 30 draws | at most 4.7 mV | 2.16 mV | slow | extracted slice | met |
 | trim_in_range, 30 draws | at least 1 code | 5 codes | slow | extracted slice | met |
@@ -29,20 +29,20 @@ Every figure below comes from the run of `.ci/run` on a fresh clone with an empt
 | threshold_agreement | at most 2 mV | 0.377 mV at fast (slow 0.233, typ 0.270) | every corner | model against extracted slice | met |
 | dnl (stretch) | at most 0.3 LSB | 0.087 LSB | slow | model | met |
 | enob (stretch) | at least 3.6 bits | 3.854 bits at slow (typ 3.870, fast 3.874) | every corner | model | met |
-| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.35 to 1.70 mV, but tap 1 at fast 1.23 mV | every corner | extracted slice, threshold by bisection | tap 1 missed (pending), taps 8 and 15 met |
+| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.46 mV (tap 1, fast) to 1.70 mV (tap 1 at slow, taps 8 and 15 at fast) (signoff sim, 2026-12-26) | every corner | extracted slice, threshold by bisection | met |
 | model_trim_step (project) | at least 1.3 mV | 1.477 mV | slow | model bench, extracted slice | met |
 | model_offset_code16 (project) | at most 1 step | 0.583 steps at typ (slow 0.496, fast 0.558) | every corner | model bench, extracted slice | met |
 | offset_spread_steps (project) | sigma at most 3.2 steps | 4.59 steps (7.09 mV, steps of 1.45 to 1.72 mV) | slow | extracted slice | missed (pending) |
-| chain_decisions (project) | 0 | 0 at typ, slow and fast | all | extracted slice | met |
-| capture_margin (project) | at least 100 ps | 134.5 ps (typ 350.6, fast 380.6, not judged) | slow | extracted slice | met |
+| chain_decisions (project) | 0 | 0 at typ, slow and fast (signoff sim, 2026-12-26) | all | extracted slice | met |
+| capture_margin (project) | at least 100 ps | 144.3 ps (signoff sim, 2026-12-26) | slow | extracted slice | met |
 | slice_threshold | within 18.75 mV | -0.997 mV worst | typ, slow, fast | extracted slice | met |
 | slice DRC and LVS | zero errors, match | zero, match; 26.0 x 83.9 um (2190 um^2), 298 fF of wiring | | drawn slice | met |
-| ramp_mismatch (project) | at most 1 LSB | 0.119 LSB (draw 1), 0.123 LSB (draw 2) | typ | extracted slice | met |
-| cal_fault_mismatch (project) | 0 | 1 in draw 1 (slice 3 at code 0), 0 in draw 2 | typ | extracted slice | missed (pending) |
+| ramp_mismatch (project) | at most 1 LSB | 0.355 LSB (draw 1), 0.066 LSB (draw 2) (signoff sim, 2026-12-26) | typ | extracted slice | met |
+| cal_fault_mismatch (project) | 0 | 1 in draw 1 (slices 3 and 6 at code 0), 0 in draw 2 (signoff sim, 2026-12-26) | typ | extracted slice | missed (pending) |
 
 The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. All three planted faults of `signoff/humtri.toml` were caught (868 s), and both of `signoff/humtri_slice.toml`. The run took 3118 s on 8 cores and printed 247.0 CPU minutes (244.1 for `signoff/humtri.toml`), against the budget of 150. It ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro, whose only failure outside `signoff/pending` was cal_fault_mismatch; that row was added to `signoff/pending` after the run, with its attempts, so the macro's configuration now ends SIGNOFF OPEN on those rows. That last change was not run through .ci/run again.
 
-The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, against 9.88 mV at tap 8 alone before this work, and every draw ends at least 5 codes from an end of its range (1 code before). The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair"). The threshold step at tap 1 reads 1.23 mV at fast and 1.70 mV at typ, and stands in `signoff/pending`.
+The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, against 9.88 mV at tap 8 alone before this work, and every draw ends at least 5 codes from an end of its range (1 code before). The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair"). With the 25 ohm ladder units the threshold step at tap 1 reads 1.46 mV at fast and 1.70 mV at slow, inside its window (doc/failures.rst, "Trim step at tap 1").
 
 The CPU budget for the whole of .ci/run is 150 CPU minutes. .ci/run prints its own CPU time and each configuration's. Measured CPU minutes of the single benches in this session (one ngspice thread each, on a shared machine, so the figures run high):
 
@@ -162,7 +162,18 @@ At fast with 1.08 V and 125 C one draw (sample 14, tap 8) ended at an end code a
 | clock tree skew (ps) / worst edge (ps) / current (mA) | 0.29 / 38.0 / 2.93 | 0.24 / 30.3 / 3.19 | 0.29 / 38.0 / 2.93 | 0.19 / 23.4 / 4.04 |
 | slice threshold at code 16 (mV, on a ramp of 1 mV a cycle, extracted) | 0.00 | 0.00 | 0.00 | -0.99 |
 
-The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and ff_wcs, which stands in `signoff/pending`; the recovery row is the binding one. `make crossings-recovery` ran the recovery bench at typ and fast on the same design on 2026-12-25, with the extracted slice: 0 wrong decisions of 60 at both, leads of 390 ps (typ) and 320 ps (fast), and taps up to 4.30 mV (typ) and 5.92 mV (fast) from rest at a sampling instant.
+These crossings ran on the 50 ohm ladder with the kick bench's earlier timing, and were not run again after either changed. `make crossings` now also takes ss_hot (ss, 1.08 V, 125 C, wcs passives).
+
+The recovery bench with each level half a period before its sample, on the 25 ohm ladder and the extracted slice (`signoff sim`, 2026-12-26, at slow from signoff/humtri.toml and at the others from benches/crossings/crossings.toml):
+
+| corner | wrong of 60 | lead (ps) | worst tap from rest at a sampling instant (mV) |
+| --- | --- | --- | --- |
+| slow (the row's corner) | 0 | 469.0 to 477.6 | 2.93 |
+| typ | 0 | 465.4 to 470.3 | 1.07 |
+| fast | 0 | 474.1 to 478.0 | 1.03 |
+| ss_hot | 51 | 471.3 to 479.8 | 2.78 |
+
+At ss_hot some codes are two away from ideal and even full-scale levels after a step read one code off, so the front end itself does not recover in half a period there. No row binds at that crossing.
 
 ## Notes on the tools
 
@@ -198,7 +209,7 @@ The kick bench's deviation is over the ladder's 2 mV budget at slow, ff_low and 
 | --- | --- | --- |
 | vdd, vss | supply | 1.08 to 1.32 V, the only supply of the macro |
 | vin | in | 0.75 to 1.05 V |
-| vrefp, vrefn | in | 1.05 V and 0.75 V |
+| vrefp, vrefn | in | 1.05 V and 0.75 V, about 0.7 mA through the 400 ohm ladder |
 | ibias | in | 20 uA into the macro |
 | clk | in | 1 GHz, 0 to vdd |
 | cal | in | from the logic, ties both comparator inputs to their tap |
