@@ -238,6 +238,8 @@ The specification's rows and the project's own, from the fresh-clone CI run of c
      - drawn slice
      - CI 49a3e5e
 
+At ss with 1.08 V and 125 C, inside the operating range but away from the recovery row's corner, a 0.5 LSB overdrive after a full-scale step fails. The recovery bench at that crossing (signoff sim, 2026-12-26, 25 ohm ladder) read 51 of 60 such samples wrong, most codes one away from ideal and some two, and full-scale levels that follow a step also read one code off. No row of the specification binds there.
+
 threshold_agreement compares the transistors' search, which ngspice runs without noise, with the logic's search on the model with its noise off. The model now takes each tap's trim step from the clocked slice's threshold at codes 16 and 15, with the DC balance giving only the shape of the 32 levels, which removed most of the 1.15 mV that the previous design left at fast.
 
 Offsets before and after trim

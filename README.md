@@ -21,6 +21,7 @@ Every figure below comes from the run of `.ci/run` on a fresh clone with an empt
 | ramp | at most 1 LSB | 0.163 LSB at slow (typ 0.090, fast 0.081) | every corner | extracted slice | met |
 | recovery | 0 wrong of 60 | 0, with each level half a period before its sample (signoff sim, 2026-12-26) | slow | extracted slice | met |
 | recovery_lead (project) | at most 500 ps | 477.6 ps (same run) | slow | extracted slice | met |
+| recovery at ss, 1.08 V, 125 C | no row binds | fails: 51 wrong of 60, codes one and some two away from ideal (signoff sim, 2026-12-26) | ss_hot | extracted slice | fails, not judged |
 | power | at most 14 mW | 13.50 mW (slow 10.48, fast 16.94, not judged) | typ | extracted slice | met, 0.06 mW above the 13.44 mW held before |
 | residual_offset, 30 draws | at most 4.7 mV | 2.16 mV | slow | extracted slice | met |
 | trim_in_range, 30 draws | at least 1 code | 5 codes | slow | extracted slice | met |
