@@ -106,7 +106,7 @@ In the model bench, with the real logic on the model at a 100 MHz clk_cal and a 
 Results
 -------
 
-The specification's rows and the project's own, from the fresh-clone CI run of commit 49a3e5e (2026-12-25) on the 50 ohm ladder, except the rows whose run reads "signoff sim, 2026-12-26", which were run again one bench at a time on the 25 ohm ladder. The logic and flow rows of the CI run were met (0 failed checks, 0 unknown outputs, 0 violations, setup slack 0.031 ns at slow, hold slack 0.113 ns at fast). On the 25 ohm ladder ramp_mismatch reads 0.355 and 0.066 LSB, and cal_fault_mismatch is missed in one draw of two (slices 3 and 6 at code 0), which stands in ``signoff/pending``. The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
+The specification's rows and the project's own, from the fresh-clone CI run of commit 9556911 (2026-12-26). The logic and flow rows of that run were met (0 failed checks, 0 unknown outputs, 0 violations, setup slack 0.031 ns at slow, hold slack 0.113 ns at fast). The slice's configuration ended SIGNOFF PASS. "Extracted slice" means the drawn slice as Magic extracts it (wiring capacitance), inside a macro whose other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -119,133 +119,145 @@ The specification's rows and the project's own, from the fresh-clone CI run of c
      - run
    * - ramp_typ
      - at most 1 LSB
-     - 0.090 LSB
+     - 0.059 LSB
      - typ
      - transistors, extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - ramp
      - at most 1 LSB
-     - 0.163 LSB at slow (typ 0.090, fast 0.081)
+     - 0.116 LSB at slow (typ 0.059, fast 0.049)
      - every corner
      - transistors, extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - recovery
      - 0 wrong of 60
      - 0, each level half a period before its sample
      - slow
      - transistors, extracted slice
-     - signoff sim, 2026-12-26
+     - CI 9556911
    * - recovery_lead (project)
      - at most 500 ps
      - 477.6 ps
      - slow
      - transistors, extracted slice
-     - signoff sim, 2026-12-26
+     - CI 9556911
    * - power
      - at most 14 mW
-     - 13.50 mW (slow 10.48, fast 16.94, not judged)
+     - 13.49 mW (slow 10.47, fast 16.92, not judged)
      - typ
      - transistors, extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - residual_offset, 30 draws
      - at most 4.7 mV
-     - 2.16 mV
+     - 2.28 mV
      - slow
      - transistors, extracted slice, taps 1, 8 and 15
-     - CI 49a3e5e
+     - CI 9556911
    * - trim_in_range, 30 draws
      - at least 1 code
      - 5 codes
      - slow
      - transistors, extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - offset_before_trim, 30 draws
      - reported only
-     - -13.1 to +16.1 mV, sigma 7.09 mV
+     - -13.2 to +16.1 mV, sigma 7.09 mV
      - slow
      - transistors, extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - offset_spread_steps (project)
      - sigma at most 3.2 steps
-     - 4.59 steps
+     - 4.66 steps (missed, pending)
      - slow
      - transistors, extracted slice
-     - CI 49a3e5e, missed (pending)
+     - CI 9556911
    * - cal_time
      - at most 1000 ns
      - 701.6 ns
      - every corner
      - model and logic
-     - CI 49a3e5e
+     - CI 9556911
    * - threshold_agreement
      - at most 2 mV
-     - 0.377 mV at fast (slow 0.233, typ 0.270)
+     - 0.424 mV at fast (slow 0.127, typ 0.314)
      - every corner
      - model against extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - dnl (stretch)
      - at most 0.3 LSB
-     - 0.087 LSB
+     - 0.109 LSB
      - slow
      - model
-     - CI 49a3e5e
+     - CI 9556911
    * - enob (stretch)
      - at least 3.6 bits
-     - 3.854 bits at slow (typ 3.870, fast 3.874)
+     - 3.824 bits at fast (slow 3.964, typ 3.877)
      - every corner
      - model
-     - CI 49a3e5e
+     - CI 9556911
    * - trim_step_tap1, _tap8, _tap15 (project)
      - 1.3 to 1.7 mV
-     - 1.46 mV (tap 1, fast) to 1.70 mV
+     - 1.465 mV (tap 1, fast) to 1.699 mV
      - every corner
      - transistors, extracted slice, threshold by bisection
-     - signoff sim, 2026-12-26
+     - CI 9556911
    * - model_trim_step (project)
      - at least 1.3 mV
      - 1.477 mV
      - slow
      - model bench
-     - CI 49a3e5e
+     - CI 9556911
    * - model_offset_code16 (project)
      - at most 1 step
-     - 0.583 steps at typ (slow 0.496, fast 0.558)
+     - 0.616 steps at fast (slow 0.496, typ 0.568)
      - every corner
      - model bench
-     - CI 49a3e5e
+     - CI 9556911
    * - chain_decisions (project)
      - 0
      - 0 at typ, slow and fast
      - all
      - transistors, extracted slice
-     - signoff sim, 2026-12-26
+     - CI 9556911
    * - capture_margin (project)
      - at least 100 ps
-     - 144.3 ps
+     - 144.3 ps (typ 349.9, fast 381.1)
      - slow
      - transistors, extracted slice
-     - signoff sim, 2026-12-26
+     - CI 9556911
+   * - ramp_mismatch (project)
+     - at most 1 LSB
+     - 0.355 LSB (draw 1), 0.066 LSB (draw 2)
+     - typ
+     - transistors with mismatch, extracted slice
+     - CI 9556911
+   * - cal_fault_mismatch (project)
+     - 0
+     - 1 in draw 1 (slices 3 and 6 at code 0), 0 in draw 2 (missed, pending)
+     - typ
+     - transistors with mismatch, extracted slice
+     - CI 9556911
    * - slice_threshold
      - within 18.75 mV
      - -0.997 mV worst
      - typ, slow, fast
      - transistors, extracted slice
-     - CI 49a3e5e
+     - CI 9556911
    * - slice DRC and LVS
      - zero errors, match
      - zero, match
-     - 
+     -
      - drawn slice
-     - CI 49a3e5e
+     - CI 9556911
 
-At ss with 1.08 V and 125 C, inside the operating range but away from the recovery row's corner, a 0.5 LSB overdrive after a full-scale step fails. The recovery bench at that crossing (signoff sim, 2026-12-26, 25 ohm ladder) read 51 of 60 such samples wrong, most codes one away from ideal and some two, and full-scale levels that follow a step also read one code off. No row of the specification binds there.
+At ss with 1.08 V and 125 C, inside the operating range but away from the recovery row's corner, a 0.5 LSB overdrive after a full-scale step fails. The recovery bench at that crossing (signoff sim of benches/crossings/crossings.toml, 2026-12-26, on the circuits of commit 9556911) read 51 of 60 such samples wrong, most codes one away from ideal and some two, and full-scale levels that follow a step also read one code off. No row of the specification binds there.
 
 threshold_agreement compares the transistors' search, which ngspice runs without noise, with the logic's search on the model with its noise off. The model now takes each tap's trim step from the clocked slice's threshold at codes 16 and 15, with the DC balance giving only the shape of the 32 levels, which removed most of the 1.15 mV that the previous design left at fast.
 
 Offsets before and after trim
 -----------------------------
 
-The selfcal bench calibrates one extracted slice with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), taking taps 8, 15 and 1 in turn (CI run of 49a3e5e). Before trim the threshold lies -13.1 to +16.1 mV from the tap (standard deviation 7.09 mV, 4.59 of each draw's own steps); after trim it lies within 2.16 mV of the tap, and every draw ends at least 5 codes from an end of the trim range. At typ and at fast with 1.08 V and 125 C (``make coverage``, see the README) the spread is 10.7 and 10.2 mV, and one of the 30 draws at the latter crossing ended at an end code.
+The selfcal bench calibrates one extracted slice with the logic in each of 30 fixed-seed mismatch draws at slow (1.08 V, -40 C), taking taps 8, 15 and 1 in turn (CI run of 9556911). Before trim the threshold lies -13.2 to +16.1 mV from the tap (standard deviation 7.09 mV, 4.66 of each draw's own steps); after trim it lies within 2.28 mV of the tap, and every draw ends at least 5 codes from an end of the trim range. At typ and at fast with 1.08 V and 125 C (``make coverage``, see the README) the spread is 10.7 and 10.2 mV, and one of the 30 draws at the latter crossing ended at an end code.
 
 The threshold step from code 16 to 15 at taps 1, 8 and 15 (trimstep bench, bisection on the clocked slice, 25 ohm ladder units) is 1.46 to 1.70 mV over the corners. The replica pair of the gm-tracking trim unit is 64/0.52 um, so its own offset moves the step of a die by about 2.6%.
 
@@ -332,7 +344,7 @@ Estimates and what was not run
 ------------------------------
 
 - Noise. ngspice devices are silent in transient, so no transistor figure carries noise. The model's decision noise is the front end's integrated output noise from .noise (15 slices on their 50 ohm input, TL1 tracking) referred to the input by the DC gain, 0.55 mV rms at slow and 0.75 mV at typ. It leaves out TL1's and the latches' own noise and the sampling.
-- The model's offset spread is a DC estimate that reads low (3.78 mV at slow against 7.09 mV from the selfcal bench's transient draws, CI run of 49a3e5e), so its untrimmed DNL reads low too.
+- The model's offset spread is a DC estimate that reads low (3.78 mV at slow against 7.09 mV from the selfcal bench's transient draws, CI run of 9556911), so its untrimmed DNL reads low too.
 - The model's front-end bandwidth is small-signal (AC from the 50 ohm source to the preamplifier outputs), and its decision delay is a fit of two overdrives. The model has no slewing, so a full-scale tone near Nyquist is compressed less than on the transistors.
 - Undrawn blocks. The ladder, bias, clock tree, buffers and clkout's buffer are schematics with estimated wiring capacitance; only the slice is drawn and extracted. The macro's area is an estimate.
 - Power is the transistor figure at typ over the convert bench's ramp; the logic's power is not included.

@@ -204,7 +204,7 @@ The recovery bench changed each level 0.1 ns before the clock pin's falling edge
 - Cross-coupled neutralising capacitors of 5 and 10 fF from each preamplifier output to the opposite input, on every slice, cut tap 8's deviation to 4.5 and 3.1 mV, because the gate-source charge of the tap-side device is left.
 - Ladder units of 25 ohm (16 um wide, 100 ohm at mid-scale) halve both the kick and its time constant. Tap 8 is 1.42 mV from rest at slow, 1.04 at typ and 0.90 at fast, and the recovery bench at slow gives 0 wrong decisions, with the worst tap 2.93 mV from rest (tap 9, after the step from 1.06 V to tap 1). Of that, about 0.7 mV is the clock edge's own kick, which every cycle has.
 
-The ladder now has 25 ohm units, so the references carry about 0.7 mA (0.3 V over 400 ohm and the bench's two 10 ohm sources). 16.7 ohm units took tap 8 to 0.79 mV, but left the threshold step at tap 15 at fast at 1.17 mV (see "Trim step at tap 1"), so they were not kept. The worst tap stays over the ladder's 2 mV budget and stands in ``signoff/pending`` as ladder_kick.
+The ladder now has 25 ohm units, so the references carry about 0.7 mA (0.3 V over 400 ohm and the bench's two 10 ohm sources). 16.7 ohm units took tap 8 to 0.79 mV, but left the threshold step at tap 15 at fast at 1.17 mV (see "Trim step at tap 1"), so they were not kept. The worst tap stays over the ladder's 2 mV budget and stands in ``signoff/pending`` as ladder_kick. With this ladder the planted bias diode fault (54 units for 45) reads 1.35 to 1.46 mV in the trimstep bench, inside the 1.3 to 1.7 mV of its rows, so it is no longer caught and stands in ``signoff/pending`` as a listed miss.
 
 At ss with 1.08 V and 125 C the recovery bench with the same ladder gives 51 wrong decisions of 60, with the taps within 2.78 mV of rest. Some codes are two away from ideal, and even full-scale levels after a step read one code off. There the front end itself does not recover within half a period. No row of the specification binds at that crossing.
 

@@ -13,39 +13,39 @@ Humtri is a 4-bit, 1 GS/s flash ADC macro on IHP SG13G2 (sg13_lv devices, 1.08 t
 
 ## Results
 
-Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-25 (commit 49a3e5e), unless a row says otherwise. The ladder's units have since gone from 50 to 25 ohm, and the rows that say "signoff sim, 2026-12-26" were run again on the new ladder with `signoff sim`, one bench at one corner; the others are from that CI run on the 50 ohm ladder. The slice configuration ended SIGNOFF PASS with both planted layout faults caught. The macro decks, the selfcal, trim step and chain benches and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics, so signoff marks such rows "met on the schematic". The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same figures with their sources.
+Every figure below comes from the run of `.ci/run` on a fresh clone with an empty HOME on 2026-12-26 (commit 9556911), unless a row says otherwise. The slice configuration ended SIGNOFF PASS with both planted layout faults caught. The macro decks, the selfcal, trim step and chain benches and the model bench simulate the drawn slice as extracted by Magic (`signoff extract`, wiring capacitance, parallel fingers merged by scripts/merge_devices.tcl); the ladder, bias, clock tree, buffers and the logic's loads are schematics, so signoff marks such rows "met on the schematic". The datasheet, [doc/datasheet.rst](doc/datasheet.rst), has the same figures with their sources.
 
 | row | limit | figure | corner | source | status |
 | --- | --- | --- | --- | --- | --- |
-| ramp_typ | at most 1 LSB | 0.090 LSB | typ | extracted slice | met |
-| ramp | at most 1 LSB | 0.163 LSB at slow (typ 0.090, fast 0.081) | every corner | extracted slice | met |
-| recovery | 0 wrong of 60 | 0, with each level half a period before its sample (signoff sim, 2026-12-26) | slow | extracted slice | met |
-| recovery_lead (project) | at most 500 ps | 477.6 ps (same run) | slow | extracted slice | met |
-| recovery at ss, 1.08 V, 125 C | no row binds | fails: 51 wrong of 60, codes one and some two away from ideal (signoff sim, 2026-12-26) | ss_hot | extracted slice | fails, not judged |
-| power | at most 14 mW | 13.50 mW (slow 10.48, fast 16.94, not judged) | typ | extracted slice | met, 0.06 mW above the 13.44 mW held before |
-| residual_offset, 30 draws | at most 4.7 mV | 2.16 mV | slow | extracted slice | met |
+| ramp_typ | at most 1 LSB | 0.059 LSB | typ | extracted slice | met |
+| ramp | at most 1 LSB | 0.116 LSB at slow (typ 0.059, fast 0.049) | every corner | extracted slice | met |
+| recovery | 0 wrong of 60 | 0, with each level half a period before its sample | slow | extracted slice | met |
+| recovery_lead (project) | at most 500 ps | 477.6 ps | slow | extracted slice | met |
+| recovery at ss, 1.08 V, 125 C | no row binds | fails: 51 wrong of 60, codes one and some two away from ideal (`signoff sim` of benches/crossings/crossings.toml, 2026-12-26) | ss_hot | extracted slice | fails, not judged |
+| power | at most 14 mW | 13.49 mW (slow 10.47, fast 16.92, not judged) | typ | extracted slice | met |
+| residual_offset, 30 draws | at most 4.7 mV | 2.28 mV | slow | extracted slice | met |
 | trim_in_range, 30 draws | at least 1 code | 5 codes | slow | extracted slice | met |
-| offset_before_trim, 30 draws | reported only | -13.1 to +16.1 mV, sigma 7.09 mV | slow | extracted slice | measured |
+| offset_before_trim, 30 draws | reported only | -13.2 to +16.1 mV, sigma 7.09 mV | slow | extracted slice | measured |
 | cal_time | at most 1000 ns | 701.6 ns | every corner | model and logic | met |
-| threshold_agreement | at most 2 mV | 0.377 mV at fast (slow 0.233, typ 0.270) | every corner | model against extracted slice | met |
-| dnl (stretch) | at most 0.3 LSB | 0.087 LSB | slow | model | met |
-| enob (stretch) | at least 3.6 bits | 3.854 bits at slow (typ 3.870, fast 3.874) | every corner | model | met |
-| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.46 mV (tap 1, fast) to 1.70 mV (tap 1 at slow, taps 8 and 15 at fast) (signoff sim, 2026-12-26) | every corner | extracted slice, threshold by bisection | met |
+| threshold_agreement | at most 2 mV | 0.424 mV at fast (slow 0.127, typ 0.314) | every corner | model against extracted slice | met |
+| dnl (stretch) | at most 0.3 LSB | 0.109 LSB | slow | model | met |
+| enob (stretch) | at least 3.6 bits | 3.824 bits at fast (slow 3.964, typ 3.877) | every corner | model | met |
+| trim_step_tap1, _tap8, _tap15 (project) | 1.3 to 1.7 mV | 1.465 mV (tap 1, fast) to 1.699 mV | every corner | extracted slice, threshold by bisection | met |
 | model_trim_step (project) | at least 1.3 mV | 1.477 mV | slow | model bench, extracted slice | met |
-| model_offset_code16 (project) | at most 1 step | 0.583 steps at typ (slow 0.496, fast 0.558) | every corner | model bench, extracted slice | met |
-| offset_spread_steps (project) | sigma at most 3.2 steps | 4.59 steps (7.09 mV, steps of 1.45 to 1.72 mV) | slow | extracted slice | missed (pending) |
-| chain_decisions (project) | 0 | 0 at typ, slow and fast (signoff sim, 2026-12-26) | all | extracted slice | met |
-| capture_margin (project) | at least 100 ps | 144.3 ps (signoff sim, 2026-12-26) | slow | extracted slice | met |
+| model_offset_code16 (project) | at most 1 step | 0.616 steps at fast (slow 0.496, typ 0.568) | every corner | model bench, extracted slice | met |
+| offset_spread_steps (project) | sigma at most 3.2 steps | 4.66 steps (7.09 mV, steps of 1.38 to 1.69 mV) | slow | extracted slice | missed (pending) |
+| chain_decisions (project) | 0 | 0 at typ, slow and fast | all | extracted slice | met |
+| capture_margin (project) | at least 100 ps | 144.3 ps (typ 349.9, fast 381.1, not judged) | slow | extracted slice | met |
 | slice_threshold | within 18.75 mV | -0.997 mV worst | typ, slow, fast | extracted slice | met |
 | slice DRC and LVS | zero errors, match | zero, match; 26.0 x 83.9 um (2190 um^2), 298 fF of wiring | | drawn slice | met |
-| ramp_mismatch (project) | at most 1 LSB | 0.355 LSB (draw 1), 0.066 LSB (draw 2) (signoff sim, 2026-12-26) | typ | extracted slice | met |
-| cal_fault_mismatch (project) | 0 | 1 in draw 1 (slices 3 and 6 at code 0), 0 in draw 2 (signoff sim, 2026-12-26) | typ | extracted slice | missed (pending) |
+| ramp_mismatch (project) | at most 1 LSB | 0.355 LSB (draw 1), 0.066 LSB (draw 2) | typ | extracted slice | met |
+| cal_fault_mismatch (project) | 0 | 1 in draw 1 (slices 3 and 6 at code 0), 0 in draw 2 | typ | extracted slice | missed (pending) |
 
-The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. All three planted faults of `signoff/humtri.toml` were caught (868 s), and both of `signoff/humtri_slice.toml`. The run took 3118 s on 8 cores and printed 247.0 CPU minutes (244.1 for `signoff/humtri.toml`), against the budget of 150. It ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro, whose only failure outside `signoff/pending` was cal_fault_mismatch; that row was added to `signoff/pending` after the run, with its attempts, so the macro's configuration now ends SIGNOFF OPEN on those rows. That last change was not run through .ci/run again.
+The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. Of the three planted faults of `signoff/humtri.toml` two were caught (899 s for the three). The bias diode fault was not: with the 25 ohm ladder units its threshold steps read 1.35 to 1.46 mV, inside the window of the trim step rows, so it stands in `signoff/pending` as a listed miss. Both faults of `signoff/humtri_slice.toml` were caught. The run took 3021 s on 8 cores and printed 241.0 CPU minutes (238.1 for `signoff/humtri.toml`, 2.0 for the slice), against the budget of 150. It ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro, whose only failure outside `signoff/pending` was that fault; the fault was added to `signoff/pending` after the run, so the macro's configuration ends SIGNOFF OPEN on the rows listed there.
 
-The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, against 9.88 mV at tap 8 alone before this work, and every draw ends at least 5 codes from an end of its range (1 code before). The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair"). With the 25 ohm ladder units the threshold step at tap 1 reads 1.46 mV at fast and 1.70 mV at slow, inside its window (doc/failures.rst, "Trim step at tap 1").
+The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, and every draw ends at least 5 codes from an end of its range. The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair").
 
-The CPU budget for the whole of .ci/run is 150 CPU minutes. .ci/run prints its own CPU time and each configuration's. Measured CPU minutes of the single benches in this session (one ngspice thread each, on a shared machine, so the figures run high):
+The CPU budget for the whole of .ci/run is 150 CPU minutes. .ci/run prints its own CPU time and each configuration's. Measured CPU minutes of the single benches (one ngspice thread each, on a shared machine, so the figures run high):
 
 | bench or check | CPU min |
 | --- | --- |
@@ -59,7 +59,7 @@ The CPU budget for the whole of .ci/run is 150 CPU minutes. .ci/run prints its o
 | logic | under 1 |
 | slice configuration (DRC, LVS, PEX, slice bench, two LVS faults) | about 2 |
 | faults of humtri.toml (trim step at three corners, model at slow, logic) | about 16 |
-| sum, with the build and tests | about 250; the CI run of 49a3e5e printed 247.0 |
+| sum, with the build and tests | about 250; the CI run of 9556911 printed 241.0 |
 
 This is over the budget; it stands in `signoff/pending` as ci_time with the attempts made.
 
@@ -103,7 +103,7 @@ Planted faults, each a patch that signoff applies to a copy of the project:
 
 | fault | configuration | slip | caught by |
 | --- | --- | --- | --- |
-| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 54 units instead of 45 | trim_step_tap8 at fast (about 1.17 mV against 1.3 to 1.7; at slow and typ the step stays just inside the window) |
+| `tests/faults/bias_diode_units.patch` | `signoff/humtri.toml` | the bias block's trim-unit diode given 54 units instead of 45 | not caught since the ladder's 25 ohm units: the trimstep bench under the fault reads 1.35 to 1.46 mV at every corner and tap, inside 1.3 to 1.7 (CI run of 9556911); a listed miss in `signoff/pending` |
 | `tests/faults/srlatch_pulldown_gate.patch` | `signoff/humtri_slice.toml` | the output latch's q pull-down gated from the wrong regen output, in the schematic | LVS, since the latch is drawn; on the schematic slice it also misses capture_margin (56.75 ps at slow, `signoff sim` of the chain bench with `--schematic` on a patched copy, 2026-12-25) |
 | `tests/faults/tl1_input_length.patch` | `signoff/humtri_slice.toml` | TL1's input pair drawn with the cross pair's 0.13 um length | LVS |
 | `tests/faults/bias_replica_tail.patch` | `signoff/humtri.toml` | the tail of the trim unit's replica pair given 5 units instead of 15 | model_trim_step: the model bench's step, which the model carries, falls to about 0.7 mV |
