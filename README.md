@@ -41,7 +41,7 @@ Every figure below comes from the run of `.ci/run` on a fresh clone with an empt
 | ramp_mismatch (project) | at most 1 LSB | 0.355 LSB (draw 1), 0.066 LSB (draw 2) | typ | extracted slice | met |
 | cal_fault_mismatch (project) | 0 | 1 in draw 1 (slices 3 and 6 at code 0), 0 in draw 2 | typ | extracted slice | missed (pending) |
 
-The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. Of the three planted faults of `signoff/humtri.toml` two were caught (899 s for the three). The bias diode fault was not: with the 25 ohm ladder units its threshold steps read 1.35 to 1.46 mV, inside the window of the trim step rows, so it stands in `signoff/pending` as a listed miss. Both faults of `signoff/humtri_slice.toml` were caught. The run took 3021 s on 8 cores and printed 241.0 CPU minutes (238.1 for `signoff/humtri.toml`, 2.0 for the slice), against the budget of 150. It ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro, whose only failure outside `signoff/pending` was that fault; the fault was added to `signoff/pending` after the run, so the macro's configuration ends SIGNOFF OPEN on the rows listed there.
+The logic and flow rows of the same run: logic_bench 0 failed checks, logic_reset 0 unknown outputs, flow_violations 0, flow_setup 0.031 ns (slow), flow_hold 0.113 ns (fast), all met. Of the three planted faults of `signoff/humtri.toml` two were caught (899 s for the three). The bias diode fault was not: with the 25 ohm ladder units its threshold steps read 1.35 to 1.46 mV, inside the window of the trim step rows, so it stands in `signoff/pending` as a listed miss. Both faults of `signoff/humtri_slice.toml` were caught. The run took 3021 s on 8 cores and printed 241.0 CPU minutes (238.1 for `signoff/humtri.toml`, 2.0 for the slice), against the budget of 150. It ended SIGNOFF PASS for the slice and SIGNOFF FAIL for the macro, whose only failure outside `signoff/pending` was that fault; the fault was added to `signoff/pending` after the run, and the fresh-clone run of that change (7145e8c, 2834 s, 223.2 CPU minutes) ended SIGNOFF OPEN for the macro on the rows listed there, with the same figures.
 
 The selfcal draws over taps 1, 8 and 15 at slow put the offset before trim at 7.09 mV sigma, and every draw ends at least 5 codes from an end of its range. The spread in steps is still above the 3.2 steps that a 4.5 sigma range needs, for the reasons in doc/failures.rst ("Offset spread dominated by TL1's latch pair").
 
