@@ -7,19 +7,7 @@ humtri recovery bench: calibrate, then full-scale steps to each tap +-9.4 mV
 .include benches/recovery_stimulus.inc
 .include benches/common/macro_harness.inc
 
-* INPUT
-* The levels follow the simulated ladder ends, so each overdrive sits on the tap of this corner. Each
-* level is taken on the rising edge of slice 8's clock, half a period before the slices' sampling
-* edge, and reaches the 50 ohm source with 100 ps edges (10 to 90%).
-.model level_hold sw vt={vdd/2} vh=0.1 ron=1 roff=1e9
-blevel level 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(vfrac) + v(vdelta)
-shold level held xadc.clk8 0 level_hold
-chold held 0 1p
-bedge edge_in 0 v = v(held)
-redge edge_in edge 45.5
-cedge edge 0 1p
-bstim stim 0 v = v(edge)
-rvin stim vin 50
+.include benches/common/held_input.inc
 
 .save v(vin) v(xadc.clk8) v(code0) v(code1) v(code2) v(code3) v(cal_done)
 + v(xadc.tap1) v(xadc.tap2) v(xadc.tap3) v(xadc.tap4) v(xadc.tap5) v(xadc.tap6) v(xadc.tap7) v(xadc.tap8)

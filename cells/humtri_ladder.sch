@@ -11,7 +11,7 @@ holds the reference against the comparators'
 kickback} -700 80 0 0 0.2 0.2 {}
 T {Cw is a wire estimate, 25 um of Metal2
 to the slice plus its mux junctions} -700 170 0 0 0.2 0.2 {}
-T {rppd units 16 um wide, 4.4 ohm of heads plus 20.5 ohm
+T {rppd units 16 um wide, 4.4 ohm of heads plus 20.6 ohm
 of body give 25 ohm a unit: the mid-scale tap sees
 100 ohm, so tap 8 is within 1.5 mV of rest half
 a period after a full-scale step at slow, where

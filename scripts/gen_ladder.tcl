@@ -13,7 +13,7 @@ proc wire {x1 y1 x2 y2} { return "N $x1 $y1 $x2 $y2 {}\n" }
 set text "T {written by scripts/gen_ladder.tcl,\nedit the script rather than this file} -700 -10 0 0 0.3 0.3 {}\n"
 append text "T {cap_cmim 20 x 20 um (about 0.6 pF) at each end\nholds the reference against the comparators'\nkickback} -700 80 0 0 0.2 0.2 {}\n"
 append text "T {Cw is a wire estimate, 25 um of Metal2\nto the slice plus its mux junctions} -700 170 0 0 0.2 0.2 {}\n"
-append text "T {rppd units 16 um wide, 4.4 ohm of heads plus 20.5 ohm\nof body give 25 ohm a unit: the mid-scale tap sees\n100 ohm, so tap 8 is within 1.5 mV of rest half\na period after a full-scale step at slow, where\n50 ohm units left 5.6 mV} 740 20 0 0 0.2 0.2 {}\n"
+append text "T {rppd units 16 um wide, 4.4 ohm of heads plus 20.6 ohm\nof body give 25 ohm a unit: the mid-scale tap sees\n100 ohm, so tap 8 is within 1.5 mV of rest half\na period after a full-scale step at slow, where\n50 ohm units left 5.6 mV} 740 20 0 0 0.2 0.2 {}\n"
 set wires ""
 set devices ""
 set ports ""

@@ -26,24 +26,15 @@ vhi hi 0 {vdd}
 vlo lo 0 0
 
 * INPUT
-* Each level is taken on the rising edge of slice 8's clock, half a period before the slices' sampling
-* edge, and reaches the 50 ohm source with 100 ps edges (10 to 90%). The level table changes 0.1 ns
-* after the pin's rising edge, inside the low phase of the slices' clock at every corner.
+* The level table changes 0.1 ns after the pin's rising edge, inside the low phase of the slices' clock
+* at every corner.
 * Sequence: 0.742 quiet, 0.74, tap8+od, 1.06, tap8-od, 0.74, tap8-od, 1.06, tap8+od, 0.74
 .param od=9.4m
-.model level_hold sw vt={vdd/2} vh=0.1 ron=1 roff=1e9
-blevel level 0 v = v(vrefn) + (v(vrefp) - v(vrefn)) * v(frac) + v(delta)
-shold level held xadc.clk8 0 level_hold
-chold held 0 1p
-bedge edge_in 0 v = v(held)
-redge edge_in edge 45.5
-cedge edge 0 1p
-bstim stim 0 v = v(edge)
-rvin stim vin 50
-vfrac frac 0 pwl(0 -0.026667 4.1n -0.026667 4.13n -0.033333 5.1n -0.033333 5.13n 0.5 6.1n 0.5 6.13n 1.033333
+.include benches/common/held_input.inc
+vfrac vfrac 0 pwl(0 -0.026667 4.1n -0.026667 4.13n -0.033333 5.1n -0.033333 5.13n 0.5 6.1n 0.5 6.13n 1.033333
 + 7.1n 1.033333 7.13n 0.5 8.1n 0.5 8.13n -0.033333 9.1n -0.033333 9.13n 0.5 10.1n 0.5 10.13n 1.033333
 + 11.1n 1.033333 11.13n 0.5 12.1n 0.5 12.13n -0.033333)
-vdelta delta 0 pwl(0 0 5.1n 0 5.13n {od} 6.1n {od} 6.13n 0 7.1n 0 7.13n {-od} 8.1n {-od} 8.13n 0
+vdelta vdelta 0 pwl(0 0 5.1n 0 5.13n {od} 6.1n {od} 6.13n 0 7.1n 0 7.13n {-od} 8.1n {-od} 8.13n 0
 + 9.1n 0 9.13n {-od} 10.1n {-od} 10.13n 0 11.1n 0 11.13n {od} 12.1n {od} 12.13n 0)
 
 xadc vin vrefp vrefn ibias clk cal
